@@ -1,0 +1,40 @@
+PYTHON ?= python3
+CONFIG := signoff/discriminator.toml
+
+.PHONY: all tables stimulus rtl test pytest logic-test signoff clean
+
+all: tables stimulus rtl
+
+tables: build/tables/delay.csv
+
+build/tables/delay.csv: sizing/gmid.py
+	$(PYTHON) sizing/gmid.py --out build/tables
+
+stimulus: build/stim/decode_input.sp
+
+build/stim/decode_input.sp: discrim/stimulus.py
+	$(PYTHON) -m discrim.stimulus --out $@
+
+rtl: build/rtl/controller_cosim.vvp
+
+build/rtl/controller_cosim.vvp: rtl/controller.sv rtl/controller_cosim.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ rtl/controller.sv rtl/controller_cosim.sv
+
+test: pytest logic-test signoff
+
+pytest: all
+	$(PYTHON) -m pytest -q tests
+
+logic-test: build/rtl/controller_tb.vvp
+	vvp -n build/rtl/controller_tb.vvp
+
+build/rtl/controller_tb.vvp: rtl/controller.sv rtl/tb/controller_tb.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ rtl/controller.sv rtl/tb/controller_tb.sv
+
+signoff: all
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

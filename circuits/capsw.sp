@@ -1,0 +1,53 @@
+.subckt capsw ib c1 c2 p s r cal er ef vdd vss
+
+* integrating capacitors, c1 two units and c2 one
+* 15.4 um squares near 0.48 pF put v1 at 0.43 V at 10 MHz
+* a charge ratio set by unit count, so the mim corner moves both alike
+xc1a c1 vss sky130_fd_pr__cap_mim_m3_1 w=15.4 l=15.4
+xc1b c1 vss sky130_fd_pr__cap_mim_m3_1 w=15.4 l=15.4
+xc2 c2 vss sky130_fd_pr__cap_mim_m3_1 w=15.4 l=15.4
+
+* window edges
+xerp er p vss vss vdd vdd erp sky130_fd_sc_hd__and2_1
+xers er s vss vss vdd vdd ers sky130_fd_sc_hd__and2_1
+
+* s1 latch: set by er in p, cleared by er in s or by r
+xs1q ers r s1b vss vss vdd vdd s1 sky130_fd_sc_hd__nor3_1
+xs1b erp s1 vss vss vdd vdd s1b sky130_fd_sc_hd__nor2_1
+
+* s2 latch: set by er in s once s1 is open, cleared by ef or r
+xset2 ers s1b vss vss vdd vdd set2 sky130_fd_sc_hd__and2_1
+xs2q ef r s2b vss vss vdd vdd s2 sky130_fd_sc_hd__nor3_1
+xs2b set2 s2 vss vss vdd vdd s2b sky130_fd_sc_hd__nor2_1
+
+* dump: on whenever s1 and s2 are open, held off through the handover
+xs0 s1 s2 ers vss vss vdd vdd s0 sky130_fd_sc_hd__nor3_1
+
+* steering switches, the c1 side twice the c2 side so injected charge gives equal volts
+xsw1a ib s1 c1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xsw2 ib s2 c2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* dump switch at minimum width, its charge lands on c1 alone
+xsw0 ib s0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* resets: 1 pF to under 0.1 mV in the reset period needs under 10 kOhm
+xrst1 c1 r vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xrst2 c2 r vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* calibration join, with an off twin so c1 carries two of its junctions
+xcal c1 cal c2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcaldummy c1 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* half-size replica of the branch node on c2
+* ib carries six cascode drains and the sw0, sw1, sw2 drains; c2 gets three and half of those
+* this holds the charge ratio because ib's charge is carried into c2 at the handover
+xrep1 c2 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xrep2 c2 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xrep3 c2 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xrepn c2 vss vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* wire estimates, c2's share half of c1's and ib's
+cw_ib ib vss 10f
+cw_c1 c1 vss 10f
+cw_c2 c2 vss 10f
+.ends

@@ -1,0 +1,37 @@
+.subckt strongarm inp inn clk q qb vdd vss
+
+* clock buffer, the only load that clk sees
+xclkinv clk vss vss vdd vdd clkb sky130_fd_sc_hd__inv_2
+
+* tail switch
+xtail tail clkb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* input pair
+* the inputs sit near an nmos vgs (0.6 to 0.75 V), so a pmos pair keeps about 0.85 V of vsg at 1.62 V
+* and lvt turns that into about 0.3 V of overdrive at ss_cold
+* w 1 keeps the kickback into the light outp node small, and the pair's offset is divided by the preamp gain
+xinp dn inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinn dp inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* regeneration
+xcpp op on dp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcpn on op dn vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcnp op on vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xcnn on op vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* reset to ground while clk is low
+xrdp dp clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrdn dn clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrop op clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xron on clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* hold latch
+* op and on rest low during reset, so a nor pair keeps the last decision
+xnorq on qb vss vss vdd vdd q sky130_fd_sc_hd__nor2_1
+xnorqb op q vss vss vdd vdd qb sky130_fd_sc_hd__nor2_1
+
+* wire loads
+cw_clkb clkb vss 2f
+cw_op op vss 1f
+cw_on on vss 1f
+.ends

@@ -1,0 +1,1 @@
+"""Measurement and stimulus code for the PWM discriminator."""

@@ -1,0 +1,206 @@
+"""Bit errors and first valid bit of a whole-decoder transient."""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+LATENCY = 2
+WAVE_NAMES = ("src", "rst_n", "strobe", "data", "valid")
+SUPPLY_NAMES = ("i(vdd)",)
+POWER_PERIODS = 16
+CAPACITOR_NAMES = tuple(f"xdut.xquad.xslice{slice_index}.{node}" for slice_index in range(4) for node in ("c1", "c2"))
+INPUT_LEVEL = 0.35
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_waves(path, names=WAVE_NAMES):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no waveform file")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: too few lines for a waveform")
+    header = [name.lower() for name in lines[0].split()]
+    wanted = {}
+    for name in ("time", *names):
+        matches = [index for index, field in enumerate(header) if field in (name, f"v({name})")]
+        if len(matches) != 1:
+            raise MeasureError(f"{path}: column {name} not found once in header {lines[0]!r}")
+        wanted[name] = matches[0]
+    columns = {name: [] for name in wanted}
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(header):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number in {line!r}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"{path}:{number}: non-finite value")
+        for name, index in wanted.items():
+            columns[name].append(values[index])
+    time = columns["time"]
+    if any(later <= earlier for earlier, later in zip(time, time[1:])):
+        raise MeasureError(f"{path}: time does not increase")
+    return columns
+
+
+def read_params(path):
+    """Numbers written by the deck as name value pairs."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no parameter file")
+    fields = path.read_text().split()
+    if len(fields) % 2:
+        raise MeasureError(f"{path}: odd number of fields")
+    params = {}
+    for name, text in zip(fields[::2], fields[1::2]):
+        try:
+            params[name] = float(text)
+        except ValueError:
+            raise MeasureError(f"{path}: {name} is not a number ({text!r})") from None
+    for name in ("per", "vdd"):
+        if name not in params or params[name] <= 0:
+            raise MeasureError(f"{path}: needs a positive {name}")
+    return params
+
+
+def crossings(time, values, level, rising=True):
+    found = []
+    for index in range(1, len(time)):
+        before, after = values[index - 1], values[index]
+        if (before < level <= after) if rising else (before > level >= after):
+            share = (level - before) / (after - before)
+            found.append(time[index - 1] + share * (time[index] - time[index - 1]))
+    return found
+
+
+def value_at(time, values, instant):
+    if not time[0] <= instant <= time[-1]:
+        raise MeasureError(f"instant {instant:.4g} s lies outside the waveform")
+    low, high = 0, len(time) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if time[middle] <= instant:
+            low = middle
+        else:
+            high = middle
+    span = time[high] - time[low]
+    share = (instant - time[low]) / span if span else 0.0
+    return values[low] + share * (values[high] - values[low])
+
+
+def bit_errors(waves, vdd, per, first_pulse, bits):
+    """Errors over the pattern: wrong, missing and extra strobed bits.
+
+    The bit of input pulse n is strobed on the rising edge of pulse n + LATENCY."""
+    rises = crossings(waves["time"], waves["src"], INPUT_LEVEL * vdd)
+    last_slot = first_pulse + len(bits) - 1 + LATENCY
+    if len(rises) <= last_slot:
+        raise MeasureError(f"input has {len(rises)} rising edges, the pattern needs {last_slot + 1}")
+    if waves["time"][-1] < rises[last_slot] + per / 2:
+        raise MeasureError("waveform ends before the last bit's strobe slot")
+    strobes = crossings(waves["time"], waves["strobe"], vdd / 2)
+    wrong = missing = extra = 0
+    decoded = []
+    for index, bit in enumerate(bits):
+        centre = rises[first_pulse + index + LATENCY]
+        inside = [edge for edge in strobes if centre - per / 2 <= edge < centre + per / 2]
+        if not inside:
+            missing += 1
+            decoded.append(None)
+            continue
+        extra += len(inside) - 1
+        value = int(value_at(waves["time"], waves["data"], inside[0]) > vdd / 2)
+        decoded.append(value)
+        wrong += value != bit
+    return {
+        "wrong": wrong,
+        "missing": missing,
+        "extra": extra,
+        "errors": wrong + missing + extra,
+        "decoded": decoded,
+        "end": rises[last_slot],
+    }
+
+
+def first_bit_delay(waves, vdd):
+    """Time from reset release to the first strobe with valid high."""
+    releases = crossings(waves["time"], waves["rst_n"], vdd / 2)
+    if not releases:
+        raise MeasureError("reset is never released")
+    release = releases[-1]
+    for edge in crossings(waves["time"], waves["strobe"], vdd / 2):
+        if edge > release and value_at(waves["time"], waves["valid"], edge) > vdd / 2:
+            return edge - release
+    raise MeasureError("no strobe with valid high after reset release")
+
+
+def peak(waves, names, start, stop):
+    """Highest value of any named waveform between two instants."""
+    inside = [index for index, instant in enumerate(waves["time"]) if start <= instant <= stop]
+    if not inside:
+        raise MeasureError(f"no samples between {start:.4g} and {stop:.4g} s")
+    return max(waves[name][index] for name in names for index in inside)
+
+
+def supply_power(waves, vdd, start, stop):
+    """Mean power drawn from the supply source between two instants (trapezoids)."""
+    time, current = waves["time"], waves["i(vdd)"]
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"power window {start:.4g} to {stop:.4g} s lies outside the waveform")
+    energy = 0.0
+    for index in range(1, len(time)):
+        left, right = max(time[index - 1], start), min(time[index], stop)
+        if right <= left:
+            continue
+        middle = (left + right) / 2
+        energy += -value_at(time, current, middle) * (right - left)
+    return vdd * energy / (stop - start)
+
+
+def main(argv=None):
+    from discrim import stimulus
+
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
+    args = parser.parse_args(argv)
+    folder = Path(args.folder)
+    try:
+        params = read_params(folder / "decode_params.txt")
+        waves = read_waves(folder / "decode_waves.txt", WAVE_NAMES + SUPPLY_NAMES + CAPACITOR_NAMES)
+        bits = stimulus.pattern()
+        result = bit_errors(waves, params["vdd"], params["per"], stimulus.DEFAULT_LEAD, bits)
+        delay = first_bit_delay(waves, params["vdd"])
+        release = crossings(waves["time"], waves["rst_n"], params["vdd"] / 2)[-1]
+        start = release + delay
+        power = supply_power(waves, params["vdd"], start, start + POWER_PERIODS * params["per"])
+        # from the first valid bit, because the slices that straddle the calibration hand-over
+        # integrate joined capacitors for part of a window and their decisions are discarded;
+        # the input stops after the pattern, so the slice left in P integrates on past the end
+        highest = peak(waves, CAPACITOR_NAMES, start, result["end"])
+    except MeasureError as error:
+        print(f"decode: {error}", file=sys.stderr)
+        return 1
+    decoded = "".join("-" if value is None else str(value) for value in result["decoded"])
+    print(f"sent    {''.join(map(str, bits))}")
+    print(f"decoded {decoded}")
+    print(f"wrong_bits = {result['wrong']}")
+    print(f"missing_bits = {result['missing']}")
+    print(f"extra_bits = {result['extra']}")
+    print(f"bit_errors = {result['errors']}")
+    print(f"first_bit_us = {delay * 1e6:.4f}")
+    print(f"analog_power_uw = {power * 1e6:.2f}")
+    print(f"vcap_max_mv = {1e3 * highest:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

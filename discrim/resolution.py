@@ -1,0 +1,134 @@
+"""Smallest deviation that decodes the pattern without error, from separate decode runs."""
+
+import os
+import re
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from discrim import decode, stimulus
+from discrim.decode import MeasureError
+
+COARSE = (1.0, 1.5, 2.0, 2.5)
+COARSE_HIGH = (3.0, 3.5, 4.0, 4.5)
+COARSE_STEP = 0.5
+FINE_STEP = 0.1
+WORKERS = 4
+FREQUENCY = 10e6
+
+
+def smallest_clean(errors):
+    """Smallest deviation whose run and every run above it decoded without error."""
+    best = None
+    for alpha in sorted(errors, reverse=True):
+        if errors[alpha] != 0:
+            break
+        best = alpha
+    return best
+
+
+def search(run):
+    """Two rounds: coarse steps, then fine steps below the smallest clean coarse point.
+
+    run takes a list of deviations and returns their error counts."""
+    errors = dict(run(list(COARSE)))
+    if smallest_clean(errors) is None:
+        errors.update(run(list(COARSE_HIGH)))
+    coarse = smallest_clean(errors)
+    if coarse is None:
+        raise MeasureError(f"no deviation up to {max(errors)}% decodes without error")
+    fine = [round(coarse - step * FINE_STEP, 1) for step in range(4, 0, -1)]
+    errors.update(run([alpha for alpha in fine if alpha > 0]))
+    return smallest_clean(errors), errors
+
+
+SPICEINIT = """set num_threads=1
+set ngbehavior=hsa
+set ng_nomodcheck
+set norefvalue
+"""
+
+
+def inline(text, root, depth=0):
+    """Expand project includes and $ROOT, as signoff does for its own decks."""
+    if depth > 4:
+        raise MeasureError("includes nest too deep")
+    out = []
+    for line in text.splitlines():
+        match = re.match(r"\.include\s+\$ROOT/(\S+)\s*$", line)
+        if match:
+            path = Path(root) / match.group(1)
+            if not path.is_file():
+                raise MeasureError(f"included file {path} is missing")
+            out.extend(inline(path.read_text(), root, depth + 1).splitlines())
+        else:
+            out.append(line.replace("$ROOT", str(root)))
+    return "\n".join(out)
+
+
+def deck_text(template, root, header, netlist, alpha, frequency):
+    lines = inline(template, root).splitlines()
+    found = {"alpha": False, "freq": False}
+    body = []
+    for line in lines[1:]:
+        match = re.match(r"\.param\s+(alpha|freq)\s*=", line)
+        if match:
+            name = match.group(1)
+            found[name] = True
+            line = f".param {name}={alpha if name == 'alpha' else frequency}"
+        body.append(line)
+    missing = [name for name, seen in found.items() if not seen]
+    if missing:
+        raise MeasureError(f"decode deck has no .param line for {', '.join(missing)}")
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}", *body, ""])
+
+
+def run_point(folder, deck):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "decode.sp").write_text(deck)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    with open(folder / "run.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "decode.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    text = (folder / "run.log").read_text(errors="replace")
+    if result.returncode != 0 or re.search(r"^\s*Error", text, re.M):
+        raise MeasureError(f"ngspice failed in {folder}, see run.log")
+    params = decode.read_params(folder / "decode_params.txt")
+    waves = decode.read_waves(folder / "decode_waves.txt")
+    result = decode.bit_errors(waves, params["vdd"], params["per"], stimulus.DEFAULT_LEAD, stimulus.pattern())
+    return result["errors"]
+
+
+def main():
+    root = Path.cwd()
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+    except KeyError as error:
+        print(f"resolution: {error.args[0]} is not set", file=sys.stderr)
+        return 1
+    template = (root / "benches" / "decode.sp").read_text()
+    started = time.time()
+
+    def run(alphas):
+        decks = {alpha: deck_text(template, root, header, netlist, alpha, FREQUENCY) for alpha in alphas}
+        with ThreadPoolExecutor(WORKERS) as pool:
+            futures = {alpha: pool.submit(run_point, folder / f"alpha_{alpha:.1f}", deck) for alpha, deck in decks.items()}
+            return {alpha: future.result() for alpha, future in futures.items()}
+
+    try:
+        best, errors = search(run)
+    except MeasureError as error:
+        print(f"resolution: {error}", file=sys.stderr)
+        return 1
+    for alpha in sorted(errors):
+        print(f"deviation {alpha:.1f}% gives {errors[alpha]} bit errors")
+    print(f"min_deviation_pct = {best:.1f}")
+    print(f"resolution_wall_s = {time.time() - started:.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

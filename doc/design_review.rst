@@ -1,0 +1,69 @@
+Design review
+=============
+
+The plan was reviewed once before design by hand calculation, and a second time on the plan and the specification alone. Each finding below names the failing case, its severity, the fix taken in the circuit or logic, and the bench or run that covers it in this project. A finding whose covering part is not built yet names the pending entry that holds it open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A dummy gate on C1 takes Cox·W·L·V1 (about 8 fC) while the bootstrapped input pair takes only overlap charge (about 0.8 fC), a 0.85% threshold shift that calibration cannot see.
+     - Costs margin
+     - No dummy gate. The ratio rule is stated as charge between the reset and compare states, and the preamp sits on C1 and C2 alike.
+     - ``ratio`` bench (``charge_ratio`` row) with the preamp as the load
+   * - R2
+     - A PMOS tail biased from vbn draws nine times its current. The latch clock c·d had no source.
+     - Blocks building
+     - bias has its own PMOS tail diode (vbpt). The c·d gate is in the slice.
+     - Port tables of bias and slice, ``power`` bench
+   * - R3
+     - Data moves 0.2 to 10 ns after ef, so a strobe launched by ef races it.
+     - Can block decode
+     - strobe is d gated by valid, so it rises with the input, half a period after data moved.
+     - ``decode`` bench samples data on strobe, ``decode_delay10`` run with the controller delay at 10 ns
+   * - R4
+     - The co-simulated controller draws nothing, so the power row would print only the analog share.
+     - Blocks power row
+     - The analog share is printed as ``analog_power_uw``. The power row stays pending until the controller runs as kit cells in the whole circuit.
+     - ``power`` bench, pending row ``power``
+   * - R5
+     - A decision made while cal was joined for part of its window reads 1 whatever the data. At start-up a slice that reaches C first compares 0 V with 0 V.
+     - Blocks decode
+     - Slices are held in R during reset and start staggered. Only decisions of slices that passed P and S with cal closed are used. valid rises with the first slice that entered P after cal opened.
+     - Controller testbench (``make logic-test``), ``decode`` bench ``first_bit_us``. The logic row around the model is pending.
+   * - R6
+     - With 125 fF units the MIM corner spread puts C2 at 0.606 V at 9 MHz and +4%, and 2% at 14.8 mV at cap high.
+     - Costs margin
+     - 0.48 pF units, C1 of two units and C2 of one, V1 of 0.43 V at typical, branch copy within 1.5%.
+     - ``decode`` bench ``vcap_max_mv``, and the crossing of ss, 1.62 V, 0 C and cap low at 9 MHz and +4% (pending ``corner_crossings``)
+   * - R7
+     - A plain five-step search leaves up to one LSB of residual, and the LSB grows 1.2 times to ff_hot.
+     - Can block offset
+     - LSB near 1.1 mV at typical, range above ±18 mV at ss_cold.
+     - ``offset`` bench, 20 samples at each corner
+   * - R8
+     - Shrinking C1 by the branch node's 30 fF is 0.4 to 0.5% off ratio at the cap corners.
+     - Costs margin
+     - C1 stays exactly two units. C2 carries a half-size replica of the branch node (three cascode drains, half the switch drains and half the wire).
+     - ``ratio`` bench at the three corners
+   * - R9
+     - A serial resolution search takes 41 to 69 minutes.
+     - Blocks resolution
+     - Separate decode runs, four at a time in their own folders, in two rounds of 0.5% and 0.1% steps.
+     - ``resolution`` bench run time in the README
+   * - R10
+     - The Schmitt allowance assumed a 0 to 100% ramp and thresholds summing to 0.8 VDD.
+     - Costs margin
+     - The bench edge is 5 ns from 10% to 90% through 1 kOhm, the thresholds are centred on the input's midpoint, and the allowance is 0.3%.
+     - ``schmitt`` bench ``width_error_pct`` at the three corners, and a sweep of input high level run outside CI
+   * - S1
+     - A role decoded from a shared counter can glitch through R while the counter changes, clearing a window latch mid-window. The slice then reads 1 for ever, and RTL in Icarus never shows it.
+     - Blocks decode
+     - Every role and cal output is its own flip-flop with no gate after it.
+     - Controller testbench checks the one-hot roles each period. Bits in the kit-cell power run are pending with the power row.

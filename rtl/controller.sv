@@ -1,0 +1,126 @@
+`timescale 1ns/1ps
+
+module controller (
+    input  logic       ef,
+    input  logic       rst_n,
+    input  logic [3:0] cmp,
+    output logic [3:0] p,
+    output logic [3:0] s,
+    output logic [3:0] c,
+    output logic [3:0] r,
+    output logic       cal,
+    output logic [4:0] trim0,
+    output logic [4:0] trim1,
+    output logic [4:0] trim2,
+    output logic [4:0] trim3,
+    output logic       data,
+    output logic       valid
+);
+
+    // reset synchroniser
+    logic [1:0] reset_sync;
+    logic       rst_sync_n;
+
+    always_ff @(posedge ef or negedge rst_n)
+        if (!rst_n)
+            reset_sync <= 2'b00;
+        else
+            reset_sync <= {reset_sync[0], 1'b1};
+
+    assign rst_sync_n = reset_sync[1];
+
+    // role rotation
+    // Slice 0 leaves R at every edge and each other slice enters P one period
+    // behind its neighbour, so the stagger after reset needs no counter.
+    logic [3:0] p_next;
+
+    assign p_next = r & {p[2:0], 1'b1};
+
+    always_ff @(posedge ef or negedge rst_sync_n)
+        if (!rst_sync_n) begin
+            p <= 4'b0000;
+            s <= 4'b0000;
+            c <= 4'b0000;
+            r <= 4'b1111;
+        end else begin
+            p <= p_next;
+            s <= p;
+            c <= s;
+            r <= c | (r & ~p_next);
+        end
+
+    // successive approximation, one search per slice
+    logic [4:0] trim [4];
+    logic [4:0] test [4];
+    logic [4:0] test_next [4];
+    logic [3:0] done_next;
+    logic       cal_next;
+
+    always_comb begin
+        for (int j = 0; j < 4; j++) begin
+            test_next[j] = (cal && c[j]) ? test[j] >> 1 : test[j];
+            done_next[j] = test_next[j] == 5'b00000;
+        end
+        cal_next = cal & ~(&done_next);
+    end
+
+    always_ff @(posedge ef or negedge rst_sync_n)
+        if (!rst_sync_n) begin
+            for (int j = 0; j < 4; j++) begin
+                trim[j] <= 5'b10000;
+                test[j] <= 5'b10000;
+            end
+        end else begin
+            for (int j = 0; j < 4; j++) begin
+                test[j] <= test_next[j];
+                if (cal && c[j])
+                    trim[j] <= (trim[j] & ~(cmp[j] ? test[j] : 5'b00000)) | (test[j] >> 1);
+            end
+        end
+
+    always_ff @(posedge ef or negedge rst_sync_n)
+        if (!rst_sync_n)
+            cal <= 1'b1;
+        else
+            cal <= cal_next;
+
+    // decisions after calibration
+    // A slice counts as clean once it has entered P with cal already open.
+    // Decisions of slices whose P or S overlapped cal are dropped.
+    logic [3:0] clean;
+    logic       use_decision;
+    logic       decision;
+
+    always_ff @(posedge ef or negedge rst_sync_n)
+        if (!rst_sync_n)
+            clean <= 4'b0000;
+        else
+            for (int j = 0; j < 4; j++)
+                if (p_next[j])
+                    clean[j] <= ~cal_next;
+
+    always_comb begin
+        use_decision = 1'b0;
+        decision = 1'b0;
+        for (int j = 0; j < 4; j++)
+            if (c[j] && clean[j]) begin
+                use_decision = 1'b1;
+                decision = cmp[j];
+            end
+    end
+
+    always_ff @(posedge ef or negedge rst_sync_n)
+        if (!rst_sync_n) begin
+            data <= 1'b0;
+            valid <= 1'b0;
+        end else if (use_decision) begin
+            data <= decision;
+            valid <= 1'b1;
+        end
+
+    assign trim0 = trim[0];
+    assign trim1 = trim[1];
+    assign trim2 = trim[2];
+    assign trim3 = trim[3];
+
+endmodule

@@ -1,0 +1,28 @@
+`timescale 1ns/1ps
+
+// Every output vector is kept within 32 bits, because ngspice's Icarus shim
+// passes only the first word of a vector value and stalls on a wider port.
+module controller_cosim (
+    input  logic [5:0]  in_bits,
+    output logic [16:0] out_roles,
+    output logic [21:0] out_codes
+);
+
+    controller dut (
+        .ef    (in_bits[0]),
+        .rst_n (in_bits[1]),
+        .cmp   (in_bits[5:2]),
+        .p     (out_roles[3:0]),
+        .s     (out_roles[7:4]),
+        .c     (out_roles[11:8]),
+        .r     (out_roles[15:12]),
+        .cal   (out_roles[16]),
+        .trim0 (out_codes[4:0]),
+        .trim1 (out_codes[9:5]),
+        .trim2 (out_codes[14:10]),
+        .trim3 (out_codes[19:15]),
+        .data  (out_codes[20]),
+        .valid (out_codes[21])
+    );
+
+endmodule

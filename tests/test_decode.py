@@ -1,0 +1,210 @@
+import pytest
+
+from discrim import decode
+from discrim.decode import MeasureError
+
+VDD = 1.8
+PER = 100e-9
+RAMP = 6.25e-9
+BITS = [1, 0, 0, 1, 1, 1, 0, 1, 0, 0, 0, 1, 1, 0, 1, 0, 1, 1, 0, 0, 1, 0, 1, 1, 1, 0, 0, 0, 1, 1, 0, 1]
+FIRST = 5
+
+
+def make_waves(bits=BITS, first=FIRST, latency=2, flip=(), drop=(), double=(), invert=False,
+               release=330e-9, valid_from=None, stop_pulses=None, step=0.5e-9):
+    """Piecewise-linear waveforms of a decoder that strobes pulse n's bit on pulse n + latency."""
+    total = first + len(bits) + latency + 2 if stop_pulses is None else stop_pulses
+    sequence = [0] * first + list(bits) + [0] * (latency + 2)
+    valid_from = first + latency - 1 if valid_from is None else valid_from
+    events = {"src": [], "strobe": [], "data": [], "valid": [], "rst_n": []}
+    for pulse in range(total):
+        rise = (pulse + 0.5) * PER
+        width = 0.54 * PER if sequence[pulse] else 0.46 * PER
+        events["src"].append((rise, width))
+        reported = pulse - latency
+        if pulse >= valid_from and reported - first not in drop:
+            events["strobe"].append((rise, width))
+            if reported - first in double:
+                events["strobe"].append((rise - 30e-9, 5e-9))
+    time = [index * step for index in range(int(total * PER / step) + 1)]
+
+    def pulses(spans, high):
+        out = []
+        for instant in time:
+            level = 0.0
+            for start, width in spans:
+                if start - RAMP / 2 <= instant <= start + width + RAMP / 2:
+                    up = min(1.0, (instant - start + RAMP / 2) / RAMP)
+                    down = min(1.0, (start + width + RAMP / 2 - instant) / RAMP)
+                    level = max(level, min(up, down))
+            out.append(level * high)
+        return out
+
+    data = []
+    for instant in time:
+        pulse = int(instant // PER)
+        # data moves on the falling edge before its strobe
+        reported = pulse - latency + 1 if instant % PER >= 0.5 * PER + 0.5 * PER else pulse - latency
+        index = reported - first
+        bit = bits[index] if 0 <= index < len(bits) else 0
+        if index in flip:
+            bit ^= 1
+        if invert:
+            bit ^= 1
+        data.append(VDD * bit)
+    return {
+        "time": time,
+        "src": pulses(events["src"], 0.7 * VDD),
+        "strobe": pulses(events["strobe"], VDD),
+        "data": data,
+        "valid": [VDD if instant >= (valid_from + 0.4) * PER else 0.0 for instant in time],
+        "rst_n": [VDD if instant >= release else 0.0 for instant in time],
+        "i(vdd)": [-100e-6 if instant % PER < PER / 2 else -50e-6 for instant in time],
+    }
+
+
+def test_clean_pattern_decodes():
+    result = decode.bit_errors(make_waves(), VDD, PER, FIRST, BITS)
+    assert result["errors"] == 0
+    assert result["decoded"] == BITS
+
+
+def test_one_flipped_bit_is_one_error():
+    result = decode.bit_errors(make_waves(flip={7}), VDD, PER, FIRST, BITS)
+    assert (result["wrong"], result["missing"], result["extra"]) == (1, 0, 0)
+
+
+def test_missing_and_extra_strobes_count():
+    result = decode.bit_errors(make_waves(drop={3}, double={20}), VDD, PER, FIRST, BITS)
+    assert (result["wrong"], result["missing"], result["extra"]) == (0, 1, 1)
+    assert result["errors"] == 2
+
+
+def test_inverted_data_fails_every_bit():
+    result = decode.bit_errors(make_waves(invert=True), VDD, PER, FIRST, BITS)
+    assert result["wrong"] == len(BITS)
+
+
+def test_wrong_latency_is_caught():
+    result = decode.bit_errors(make_waves(latency=3), VDD, PER, FIRST, BITS)
+    assert result["errors"] >= 10
+
+
+def test_late_valid_counts_missing_bits():
+    result = decode.bit_errors(make_waves(valid_from=FIRST + 6), VDD, PER, FIRST, BITS)
+    assert result["missing"] == 4
+
+
+def test_truncated_waveform_fails():
+    with pytest.raises(MeasureError):
+        decode.bit_errors(make_waves(stop_pulses=FIRST + 20), VDD, PER, FIRST, BITS)
+
+
+def test_first_bit_delay_known_answer():
+    waves = make_waves(release=330e-9)
+    first_strobe = (FIRST + 1 + 0.5) * PER
+    assert decode.first_bit_delay(waves, VDD) == pytest.approx(first_strobe - 330e-9, abs=1e-9)
+    later = make_waves(release=130e-9)
+    assert decode.first_bit_delay(later, VDD) == pytest.approx(first_strobe - 130e-9, abs=1e-9)
+
+
+def test_first_bit_needs_release_and_valid():
+    waves = make_waves()
+    waves["rst_n"] = [0.0] * len(waves["time"])
+    with pytest.raises(MeasureError):
+        decode.first_bit_delay(waves, VDD)
+    waves = make_waves()
+    waves["valid"] = [0.0] * len(waves["time"])
+    with pytest.raises(MeasureError):
+        decode.first_bit_delay(waves, VDD)
+
+
+def test_crossings_tell_rising_from_falling():
+    time = [0.0, 1.0, 2.0, 3.0]
+    values = [0.0, 1.0, 1.0, 0.0]
+    assert decode.crossings(time, values, 0.5) == [0.5]
+    assert decode.crossings(time, values, 0.5, rising=False) == [2.5]
+
+
+ALL_NAMES = decode.WAVE_NAMES + decode.SUPPLY_NAMES + decode.CAPACITOR_NAMES
+
+
+def test_supply_power_known_answer():
+    waves = make_waves()
+    start = 10 * PER
+    assert decode.supply_power(waves, VDD, start, start + 4 * PER) == pytest.approx(VDD * 75e-6, rel=0.01)
+    assert decode.supply_power(waves, VDD, start, start + PER / 2) == pytest.approx(VDD * 100e-6, rel=0.01)
+    with pytest.raises(MeasureError):
+        decode.supply_power(waves, VDD, start, 1.0)
+
+
+def write_waves(path, waves, names):
+    header = " time " + " ".join(name if name.startswith("i(") else f"v({name})" for name in names)
+    rows = [" ".join(f"{waves[name][index]:.9e}" for name in ("time", *names)) for index in range(len(waves["time"]))]
+    path.write_text(header + "\n" + "\n".join(rows) + "\n")
+
+
+def test_main_prints_figures(tmp_path, capsys, monkeypatch):
+    waves = make_waves(first=decode_first(), bits=pattern(), step=1e-9)
+    for index, name in enumerate(decode.CAPACITOR_NAMES):
+        waves[name] = [0.1 + 0.01 * index] * len(waves["time"])
+    waves[decode.CAPACITOR_NAMES[3]][1000] = 0.9
+    waves[decode.CAPACITOR_NAMES[3]][4000] = 0.587
+    write_waves(tmp_path / "decode_waves.txt", waves, ALL_NAMES)
+    (tmp_path / "decode_params.txt").write_text(f"per {PER} vdd {VDD} alpha 4\n")
+    assert decode.main([str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "bit_errors = 0" in out
+    assert "analog_power_uw = 135.00" in out
+    assert "vcap_max_mv = 587.00" in out
+
+
+def test_worst_capacitor_in_either_order(tmp_path, capsys):
+    for order in (1, -1):
+        waves = make_waves(first=decode_first(), bits=pattern(), step=1e-9)
+        names = decode.CAPACITOR_NAMES[::order]
+        for index, name in enumerate(names):
+            waves[name] = [0.2 + 0.05 * index] * len(waves["time"])
+        write_waves(tmp_path / "decode_waves.txt", waves, ALL_NAMES)
+        (tmp_path / "decode_params.txt").write_text(f"per {PER} vdd {VDD} alpha 4\n")
+        assert decode.main([str(tmp_path)]) == 0
+        assert "vcap_max_mv = 550.00" in capsys.readouterr().out
+
+
+def test_garbled_waveform_prints_no_figure(tmp_path, capsys):
+    source = decode_case("garbled_waves.txt")
+    (tmp_path / "decode_waves.txt").write_text(source.read_text())
+    (tmp_path / "decode_params.txt").write_text(f"per {PER} vdd {VDD} alpha 4\n")
+    assert decode.main([str(tmp_path)]) == 1
+    captured = capsys.readouterr()
+    assert "=" not in captured.out
+    assert "decode:" in captured.err
+
+
+def test_truncated_params_fail(tmp_path, capsys):
+    (tmp_path / "decode_params.txt").write_text(decode_case("truncated_params.txt").read_text())
+    assert decode.main([str(tmp_path)]) == 1
+    assert "=" not in capsys.readouterr().out
+
+
+def test_missing_files_fail(tmp_path, capsys):
+    assert decode.main([str(tmp_path)]) == 1
+    assert "=" not in capsys.readouterr().out
+
+
+def decode_case(name):
+    from pathlib import Path
+
+    return Path(__file__).parent / "cases" / "decode" / name
+
+
+def decode_first():
+    from discrim import stimulus
+
+    return stimulus.DEFAULT_LEAD
+
+
+def pattern():
+    from discrim import stimulus
+
+    return stimulus.pattern()

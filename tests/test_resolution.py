@@ -1,0 +1,74 @@
+import pytest
+
+from discrim import resolution
+from discrim.decode import MeasureError
+
+
+def fake_run(threshold, record=None, glitch=()):
+    def run(alphas):
+        if record is not None:
+            record.append(list(alphas))
+        return {alpha: (0 if alpha >= threshold and alpha not in glitch else 3) for alpha in alphas}
+
+    return run
+
+
+def test_threshold_found_to_a_tenth():
+    rounds = []
+    best, _ = resolution.search(fake_run(1.3, rounds))
+    assert best == pytest.approx(1.3)
+    assert len(rounds) == 2
+    assert all(len(batch) <= 4 for batch in rounds)
+
+
+def test_threshold_at_a_coarse_point():
+    best, _ = resolution.search(fake_run(2.0))
+    assert best == pytest.approx(2.0)
+
+
+def test_high_threshold_takes_the_upper_coarse_round():
+    rounds = []
+    best, _ = resolution.search(fake_run(3.2, rounds))
+    assert best == pytest.approx(3.2)
+    assert len(rounds) == 3
+
+
+def test_no_clean_point_fails():
+    with pytest.raises(MeasureError):
+        resolution.search(fake_run(9.0))
+
+
+def test_error_above_a_clean_point_is_not_skipped():
+    best, errors = resolution.search(fake_run(1.0, glitch={1.5}))
+    assert errors[1.0] == 0
+    assert best == pytest.approx(1.6)
+
+
+def test_smallest_clean_in_either_order():
+    assert resolution.smallest_clean({1.0: 1, 2.0: 0, 1.5: 0}) == 1.5
+    assert resolution.smallest_clean({1.5: 0, 2.0: 0, 1.0: 1}) == 1.5
+    assert resolution.smallest_clean({2.0: 2, 1.5: 0}) is None
+
+
+def test_deck_text_sets_deviation_and_frequency(tmp_path):
+    (tmp_path / "circuits").mkdir()
+    (tmp_path / "circuits" / "slice.sp").write_text(".subckt slice a\nacosim x y m\n.model m d_cosim sim_args=[\"$ROOT/lib.vvp\"]\n.ends\n")
+    template = "title\n.param freq=10e6\n.param alpha=4\n.include $ROOT/circuits/slice.sp\n"
+    text = resolution.deck_text(template, tmp_path, "/h.spice", "/n.spice", 1.7, 10e6)
+    lines = text.splitlines()
+    assert lines[0] == "title"
+    assert ".param alpha=1.7" in lines
+    assert ".param freq=10000000.0" in lines
+    assert ".subckt slice a" in lines
+    assert f'.model m d_cosim sim_args=["{tmp_path}/lib.vvp"]' in lines
+    assert lines[1:3] == [".include /h.spice", ".include /n.spice"]
+
+
+def test_missing_include_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        resolution.deck_text("t\n.param freq=1\n.param alpha=4\n.include $ROOT/none.sp\n", tmp_path, "/h", "/n", 1.0, 10e6)
+
+
+def test_deck_without_deviation_fails():
+    with pytest.raises(MeasureError):
+        resolution.deck_text("title\n.param freq=10e6\n", "/p", "/h", "/n", 1.0, 10e6)
