@@ -15,7 +15,7 @@ stimulus: build/stim/decode_input.sp
 build/stim/decode_input.sp: discrim/stimulus.py
 	$(PYTHON) -m discrim.stimulus --out $@
 
-rtl: build/rtl/controller_cosim.vvp
+rtl: build/rtl/controller_cosim.vvp build/rtl/controller_cells.sp
 
 build/rtl/controller_cosim.vvp: rtl/controller.sv rtl/controller_cosim.sv
 	mkdir -p build/rtl
@@ -25,6 +25,10 @@ test: pytest logic-test signoff
 
 pytest: all
 	$(PYTHON) -m pytest -q tests
+
+build/rtl/controller_cells.sp: rtl/controller.sv scripts/controller_cells.py
+	mkdir -p build/rtl
+	TMPDIR=/tmp $(PYTHON) scripts/controller_cells.py --output $@
 
 logic-test: build/rtl/controller_tb.vvp
 	vvp -n build/rtl/controller_tb.vvp

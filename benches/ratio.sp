@@ -1,4 +1,4 @@
-charge ratio of one slice's integrators at 50% duty
+charge ratio of one slice's integrators and preamp at 50% duty
 .param per=100n
 .param duty=0.5
 
@@ -7,6 +7,10 @@ ib vdd ibias 5u
 xbias ibias vbp vbpc vbpt vbn vdd 0 bias
 xbranch vbp vbpc ib vdd branch
 xcapsw ib c1 c2 p s r cal er ef vdd 0 capsw
+
+* the preamp is the integrators' real load, and its pair takes charge from both
+xpreamp c2 c1 outp outn vbpt trimp trimn vdd 0 preamp
+xdac 0 0 0 0 vdd trimp trimn vbn vdd 0 trimdac
 
 * edge pulses and roles from ideal sources through kit buffers
 * rising edges at per/2 + k per, falling edges duty per later

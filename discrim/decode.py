@@ -171,6 +171,7 @@ def main(argv=None):
 
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--whole", action="store_true", help="the run holds the controller as kit cells, so the power is the whole decoder's")
     args = parser.parse_args(argv)
     folder = Path(args.folder)
     try:
@@ -197,7 +198,7 @@ def main(argv=None):
     print(f"extra_bits = {result['extra']}")
     print(f"bit_errors = {result['errors']}")
     print(f"first_bit_us = {delay * 1e6:.4f}")
-    print(f"analog_power_uw = {power * 1e6:.2f}")
+    print(f"{'power_uw' if args.whole else 'analog_power_uw'} = {power * 1e6:.2f}")
     print(f"vcap_max_mv = {1e3 * highest:.2f}")
     return 0
 

@@ -16,7 +16,7 @@ The plan was reviewed once before design by hand calculation, and a second time 
      - A dummy gate on C1 takes Cox·W·L·V1 (about 8 fC) while the bootstrapped input pair takes only overlap charge (about 0.8 fC), a 0.85% threshold shift that calibration cannot see.
      - Costs margin
      - No dummy gate. The ratio rule is stated as charge between the reset and compare states, and the preamp sits on C1 and C2 alike.
-     - ``ratio`` bench (``charge_ratio`` row) with the preamp as the load
+     - ``ratio`` bench (``charge_ratio`` row) with the preamp as the load. It shows a larger shift from the preamp's own input charge, which is listed as missed.
    * - R2
      - A PMOS tail biased from vbn draws nine times its current. The latch clock c·d had no source.
      - Blocks building
@@ -30,8 +30,8 @@ The plan was reviewed once before design by hand calculation, and a second time 
    * - R4
      - The co-simulated controller draws nothing, so the power row would print only the analog share.
      - Blocks power row
-     - The analog share is printed as ``analog_power_uw``. The power row stays pending until the controller runs as kit cells in the whole circuit.
-     - ``power`` bench, pending row ``power``
+     - The power bench replaces the co-simulated controller with its synthesised kit cells at transistor level, so the supply current includes the logic. The co-simulated decode runs print their analog share as ``analog_power_uw``.
+     - ``power`` bench (``power`` row)
    * - R5
      - A decision made while cal was joined for part of its window reads 1 whatever the data. At start-up a slice that reaches C first compares 0 V with 0 V.
      - Blocks decode
@@ -66,4 +66,4 @@ The plan was reviewed once before design by hand calculation, and a second time 
      - A role decoded from a shared counter can glitch through R while the counter changes, clearing a window latch mid-window. The slice then reads 1 for ever, and RTL in Icarus never shows it.
      - Blocks decode
      - Every role and cal output is its own flip-flop with no gate after it.
-     - Controller testbench checks the one-hot roles each period. Bits in the kit-cell power run are pending with the power row.
+     - Controller testbench checks the one-hot roles each period. The power run decodes the pattern with the kit-cell controller (``power_run_decode`` row).

@@ -156,6 +156,9 @@ def test_main_prints_figures(tmp_path, capsys, monkeypatch):
     out = capsys.readouterr().out
     assert "bit_errors = 0" in out
     assert "analog_power_uw = 135.00" in out
+    assert decode.main([str(tmp_path), "--whole"]) == 0
+    whole = capsys.readouterr().out
+    assert "power_uw = 135.00" in whole and "analog_power_uw" not in whole
     assert "vcap_max_mv = 587.00" in out
 
 

@@ -117,8 +117,8 @@ The kit-cell view was run beside the co-simulated one at tt with pulsed decision
 
 | transient | solver | power from 200 ns to 1 us | transient time for 1 us |
 |---|---|---|---|
-| `tran 0.1n 1u` | Sparse | 21.58 uW | 623 s |
-| `tran 1n 1u` | KLU | 21.55 uW | 52 s |
+| `tran 0.1n 1u` | Sparse | 21.58 uW | 564 s and 623 s in two runs |
+| `tran 1n 1u` | KLU | 21.56 uW | 52 s and 72 s in two runs |
 
 | test | result |
 |---|---|
