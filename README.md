@@ -20,7 +20,42 @@ Each bit is decided by double integration. A cascoded PMOS branch charges C1 ove
 
 ## Results
 
-RESULTS_TABLE
+All figures below are on the schematic (hand-written netlists with estimated wire loads, no extracted layout) and come from the run `signoff run signoff/discriminator.toml` made by `.ci/run` in a clean clone of commit 598787e on 2026-12-22, which ended in `SIGNOFF FAIL` only because a pending row (the model's resolution) had nothing failing under it. That row has since been removed, so the same run now ends in `SIGNOFF OPEN`. Nothing is signed off: the rows listed in signoff/pending are open.
+
+| row | limit | worst | where | status |
+|---|---|---|---|---|
+| bit errors, 10 MHz, 4% deviation (decode_typ) | 0 bits | 0 | tt | met |
+| bit errors, 9 and 11 MHz, 4% deviation (decode_4pct) | 0 bits | 0 | tt, ss_cold, ff_hot | met |
+| first valid bit after reset release (first_bit) | 10 us | 3.14 us | ss_cold, 9 MHz | met |
+| smallest error-free deviation (resolution) | 2% | 0.7% | tt | met |
+| offset after calibration, worst of 20 samples (offset_trimmed) | 3 mV | 2.73 mV | ff_hot, sample 17 | met |
+| offset before trim, 60 samples (offset_untrimmed) | printed | 0.017 to 21.1 mV | all corners | stretch |
+| supply power, 1.8 V, 10 MHz, controller as kit cells (power) | 400 uW | 211 uW | tt | met |
+| 1% resolution (resolution_1pct) | 1% | 0.7% | tt | stretch, met |
+| bit errors at 15 MHz (decode_15mhz) | 0 bits | 0 | tt | stretch, met |
+| bit errors with the controller 10 ns late (decode_control_delay) | 0 bits | 0 | tt | met |
+| highest capacitor voltage from the first valid bit (capacitor_headroom) | 600 mV | 576 mV | ff_hot, 9 MHz | met |
+| bit errors of the kit-cell controller run (power_run_decode) | 0 bits | 0 | tt | met |
+| Schmitt pulse-width distortion (schmitt_width_error) | ±0.3% | 0.028% | tt | met |
+| integrator threshold shift with the preamp as load (charge_ratio) | 0.2% | 0.63% | ff_hot | missed, pending |
+| model resolution, model agreement | | not built | | pending |
+| controller bench around the model, reset test | | not built | | pending |
+| controller flow violations, setup and hold slack | | not built | | pending |
+
+The analog share of the supply power, from the co-simulated decode runs (`analog_power_uw`), is 191 uW at tt and 10 MHz, 157 to 159 uW at ss_cold and 232 to 235 uW at ff_hot.
+
+CPU time of one run on one thread, each taken from a `signoff sim` of that bench on this machine:
+
+| bench | what one run is | CPU time |
+|---|---|---|
+| decode | one corner and frequency, 69 periods | 5.7 min (tt, 10 MHz), 5.8 min (ff_hot, 9 MHz) |
+| resolution | eight decode runs, four at a time | 54 min of CPU, 14 min of wall time alone, 24 min inside the whole run |
+| power | 69 periods with the controller as 2893 transistors | 20.5 min |
+| offset | one mismatch sample | 19 s (tt) |
+| schmitt | a few periods of schmitt_edge | 11 s |
+| ratio | one slice's integrators over four periods | 20 s |
+
+The whole `signoff run` took 37 minutes on 8 cores, above the 30 minutes aimed at, mostly because the power run starts late and runs alone.
 
 ## Running it
 
@@ -44,7 +79,7 @@ make test
 |---|---|
 | circuits/ | one SPICE subcircuit per block, leaf cells and the slice, quad and decoder levels |
 | rtl/ | the controller, its co-simulation wrapper and its testbench |
-| benches/ | ngspice testbenches (decode, offset, schmitt, ratio) |
+| benches/ | ngspice testbenches (decode, power, offset, schmitt, ratio) |
 | discrim/ | measurement code: stimulus, bit errors, resolution search |
 | sizing/ | gm/ID and delay table generator |
 | scripts/ | the controller's kit-cell netlist generator |
