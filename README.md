@@ -20,7 +20,7 @@ Each bit is decided by double integration. A cascoded PMOS branch charges C1 ove
 
 ## Results
 
-All figures below are on the schematic (hand-written netlists with estimated wire loads, no extracted layout) and come from the run `signoff run signoff/discriminator.toml` made by `.ci/run` in a clean clone of commit 598787e on 2026-12-22, which ended in `SIGNOFF FAIL` only because a pending row (the model's resolution) had nothing failing under it. That row has since been removed, so the same run now ends in `SIGNOFF OPEN`. Nothing is signed off: the rows listed in signoff/pending are open.
+All figures below are on the schematic (hand-written netlists with estimated wire loads, no extracted layout) and come from the run `signoff run signoff/discriminator.toml` made by `.ci/run` in a clean clone of commit 35b3471 on 2026-12-22. It ended in `SIGNOFF OPEN`: nothing is signed off, and the rows listed in signoff/pending are open.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
@@ -49,13 +49,13 @@ CPU time of one run on one thread, each taken from a `signoff sim` of that bench
 | bench | what one run is | CPU time |
 |---|---|---|
 | decode | one corner and frequency, 69 periods | 5.7 min (tt, 10 MHz), 5.8 min (ff_hot, 9 MHz) |
-| resolution | eight decode runs, four at a time | 54 min of CPU, 14 min of wall time alone, 24 min inside the whole run |
+| resolution | eight decode runs, four at a time | 54 min of CPU, 14 min of wall time alone, 20 min inside the whole run |
 | power | 69 periods with the controller as 2893 transistors | 20.5 min |
 | offset | one mismatch sample | 19 s (tt) |
 | schmitt | a few periods of schmitt_edge | 11 s |
 | ratio | one slice's integrators over four periods | 20 s |
 
-The whole `signoff run` took 37 minutes on 8 cores, above the 30 minutes aimed at, mostly because the power run starts late and runs alone.
+The whole `signoff run` took 34 minutes on 8 cores, above the 30 minutes aimed at, mostly because the power run starts late and runs alone.
 
 ## Running it
 
