@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/discriminator.toml
 
-.PHONY: all tables stimulus rtl test pytest logic-test signoff clean
+.PHONY: all tables stimulus rtl test deps pytest logic-test signoff clean
 
 all: tables stimulus rtl
 
@@ -23,7 +23,10 @@ build/rtl/controller_cosim.vvp: rtl/controller.sv rtl/controller_cosim.sv
 
 test: pytest logic-test signoff
 
-pytest: all
+deps:
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check pytest
+
+pytest: all deps
 	$(PYTHON) -m pytest -q tests
 
 build/rtl/controller_cells.sp: rtl/controller.sv scripts/controller_cells.py

@@ -9,7 +9,8 @@ from pathlib import Path
 LATENCY = 2
 WAVE_NAMES = ("src", "rst_n", "strobe", "data", "valid")
 SUPPLY_NAMES = ("i(vdd)",)
-POWER_PERIODS = 16
+POWER_PERIODS = 12
+PARTIAL_MINIMUM = 8
 CAPACITOR_NAMES = tuple(f"xdut.xquad.xslice{slice_index}.{node}" for slice_index in range(4) for node in ("c1", "c2"))
 INPUT_LEVEL = 0.35
 
@@ -97,21 +98,39 @@ def value_at(time, values, instant):
     return values[low] + share * (values[high] - values[low])
 
 
-def bit_errors(waves, vdd, per, first_pulse, bits):
+def bit_errors(waves, vdd, per, first_pulse, bits, before=(), partial=False):
     """Errors over the pattern: wrong, missing and extra strobed bits.
 
-    The bit of input pulse n is strobed on the rising edge of pulse n + LATENCY."""
+    The bit of input pulse n is strobed on the rising edge of pulse n + LATENCY.
+    before holds the bits sent just ahead of the pattern; those from the first
+    strobe on are checked too, so a bit lost as valid rises counts. With
+    partial, the run may end inside the pattern and every bit whose strobe
+    slot it reaches is checked."""
     rises = crossings(waves["time"], waves["src"], INPUT_LEVEL * vdd)
-    last_slot = first_pulse + len(bits) - 1 + LATENCY
-    if len(rises) <= last_slot:
-        raise MeasureError(f"input has {len(rises)} rising edges, the pattern needs {last_slot + 1}")
-    if waves["time"][-1] < rises[last_slot] + per / 2:
-        raise MeasureError("waveform ends before the last bit's strobe slot")
     strobes = crossings(waves["time"], waves["strobe"], vdd / 2)
+    last = first_pulse + len(bits) - 1
+    if partial:
+        reached = [index for index, rise in enumerate(rises) if rise + per / 2 <= waves["time"][-1]]
+        last = min(last, (reached[-1] if reached else 0) - LATENCY)
+        if last < first_pulse - len(before) + PARTIAL_MINIMUM:
+            raise MeasureError(f"the run reaches too few bits to check (last pulse {last})")
+    elif len(rises) <= last + LATENCY:
+        raise MeasureError(f"input has {len(rises)} rising edges, the pattern needs {last + LATENCY + 1}")
+    if waves["time"][-1] < rises[last + LATENCY] + per / 2:
+        raise MeasureError("waveform ends before the last bit's strobe slot")
+
+    start = first_pulse
+    if strobes:
+        slot = min(range(len(rises)), key=lambda index: abs(rises[index] - strobes[0]))
+        start = max(first_pulse - len(before), min(first_pulse, slot - LATENCY))
+    sent = list(before) + list(bits)
+    offset = first_pulse - len(before)
+
     wrong = missing = extra = 0
     decoded = []
-    for index, bit in enumerate(bits):
-        centre = rises[first_pulse + index + LATENCY]
+    for pulse in range(start, last + 1):
+        bit = sent[pulse - offset]
+        centre = rises[pulse + LATENCY]
         inside = [edge for edge in strobes if centre - per / 2 <= edge < centre + per / 2]
         if not inside:
             missing += 1
@@ -127,8 +146,18 @@ def bit_errors(waves, vdd, per, first_pulse, bits):
         "extra": extra,
         "errors": wrong + missing + extra,
         "decoded": decoded,
-        "end": rises[last_slot],
+        "checked": sent[start - offset:last + 1 - offset],
+        "end": rises[last + LATENCY],
     }
+
+
+def pattern_errors(waves, params, partial=False):
+    """bit_errors against the stimulus that the decoder benches use."""
+    from discrim import stimulus
+
+    sequence = stimulus.bit_sequence(stimulus.DEFAULT_LEAD, 0)
+    lead, bits = sequence[:stimulus.DEFAULT_LEAD], sequence[stimulus.DEFAULT_LEAD:]
+    return bit_errors(waves, params["vdd"], params["per"], stimulus.DEFAULT_LEAD, bits, lead, partial)
 
 
 def first_bit_delay(waves, vdd):
@@ -167,31 +196,28 @@ def supply_power(waves, vdd, start, stop):
 
 
 def main(argv=None):
-    from discrim import stimulus
-
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--whole", action="store_true", help="the run holds the controller as kit cells, so the power is the whole decoder's")
+    parser.add_argument("--partial", action="store_true", help="the run ends inside the pattern; check the bits it reaches")
     args = parser.parse_args(argv)
     folder = Path(args.folder)
     try:
         params = read_params(folder / "decode_params.txt")
         waves = read_waves(folder / "decode_waves.txt", WAVE_NAMES + SUPPLY_NAMES + CAPACITOR_NAMES)
-        bits = stimulus.pattern()
-        result = bit_errors(waves, params["vdd"], params["per"], stimulus.DEFAULT_LEAD, bits)
+        result = pattern_errors(waves, params, args.partial)
         delay = first_bit_delay(waves, params["vdd"])
         release = crossings(waves["time"], waves["rst_n"], params["vdd"] / 2)[-1]
         start = release + delay
         power = supply_power(waves, params["vdd"], start, start + POWER_PERIODS * params["per"])
-        # from the first valid bit, because the slices that straddle the calibration hand-over
-        # integrate joined capacitors for part of a window and their decisions are discarded;
-        # the input stops after the pattern, so the slice left in P integrates on past the end
-        highest = peak(waves, CAPACITOR_NAMES, start, result["end"])
+        # from reset release: calibration and the hand-over count as well; the input stops
+        # after the pattern, so the slice left in P integrates on past the end
+        highest = peak(waves, CAPACITOR_NAMES, release, result["end"])
     except MeasureError as error:
         print(f"decode: {error}", file=sys.stderr)
         return 1
     decoded = "".join("-" if value is None else str(value) for value in result["decoded"])
-    print(f"sent    {''.join(map(str, bits))}")
+    print(f"sent    {''.join(map(str, result['checked']))}")
     print(f"decoded {decoded}")
     print(f"wrong_bits = {result['wrong']}")
     print(f"missing_bits = {result['missing']}")

@@ -8,7 +8,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from discrim import decode, stimulus
+from discrim import decode
 from discrim.decode import MeasureError
 
 COARSE = (1.0, 1.5, 2.0, 2.5)
@@ -96,8 +96,7 @@ def run_point(folder, deck):
         raise MeasureError(f"ngspice failed in {folder}, see run.log")
     params = decode.read_params(folder / "decode_params.txt")
     waves = decode.read_waves(folder / "decode_waves.txt")
-    result = decode.bit_errors(waves, params["vdd"], params["per"], stimulus.DEFAULT_LEAD, stimulus.pattern())
-    return result["errors"]
+    return decode.pattern_errors(waves, params)["errors"]
 
 
 def main():

@@ -14,7 +14,7 @@ import sys
 from pathlib import Path
 
 PATTERN_BITS = 32
-DEFAULT_LEAD = 32
+DEFAULT_LEAD = 36
 DEFAULT_TRAIL = 4
 HIGH_FRACTION = 0.7
 RAMP_S = 6.25e-9
@@ -38,14 +38,15 @@ def pattern():
 def bit_sequence(lead, trail):
     """Lead bits, the 32-bit pattern, then trail bits.
 
-    The lead and trail bits are the LFSR output that follows the pattern, so
-    the pattern itself always starts from the all-ones seed and sits at index
-    lead of the sequence.
+    The lead alternates and ends in a 1, so that the pattern, which starts
+    with six 0s from the all-ones seed, is preceded by bits that differ and a
+    bit lost just after valid rises shows. The trail bits are the LFSR output
+    that follows the pattern. The pattern sits at index lead of the sequence.
     """
     lead = _count(lead, "lead")
     trail = _count(trail, "trail")
-    bits = prbs7(PATTERN_BITS + lead + trail)
-    return bits[PATTERN_BITS:PATTERN_BITS + lead] + bits[:PATTERN_BITS] + bits[PATTERN_BITS + lead:]
+    bits = prbs7(PATTERN_BITS + trail)
+    return [(lead - index) % 2 for index in range(lead)] + bits
 
 
 def _count(value, name):

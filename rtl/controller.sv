@@ -9,10 +9,10 @@ module controller (
     output logic [3:0] c,
     output logic [3:0] r,
     output logic       cal,
-    output logic [4:0] trim0,
-    output logic [4:0] trim1,
-    output logic [4:0] trim2,
-    output logic [4:0] trim3,
+    output logic [5:0] trim0,
+    output logic [5:0] trim1,
+    output logic [5:0] trim2,
+    output logic [5:0] trim3,
     output logic       data,
     output logic       valid
 );
@@ -32,34 +32,49 @@ module controller (
     // role rotation
     // Slice 0 leaves R at every edge and each other slice enters P one period
     // behind its neighbour, so the stagger after reset needs no counter.
+    // sampling and resetting hold the rotation; s and r are what the slices see.
     logic [3:0] p_next;
+    logic [3:0] sampling;
+    logic [3:0] resetting;
+    logic [3:0] resetting_next;
+    logic [3:0] handover;
+    logic       cal_next;
 
-    assign p_next = r & {p[2:0], 1'b1};
+    assign p_next = resetting & {p[2:0], 1'b1};
+    assign resetting_next = c | (resetting & ~p_next);
+
+    // The slice leaving P as cal opens began its C1 window with C1 and C2
+    // joined, so its C2 would start near a third of V1. It is shown R instead
+    // of S for that period, and its decision is dropped as before.
+    assign handover = p & {4{cal & ~cal_next}};
 
     always_ff @(posedge ef or negedge rst_sync_n)
         if (!rst_sync_n) begin
             p <= 4'b0000;
-            s <= 4'b0000;
+            sampling <= 4'b0000;
             c <= 4'b0000;
+            resetting <= 4'b1111;
+            s <= 4'b0000;
             r <= 4'b1111;
         end else begin
             p <= p_next;
-            s <= p;
-            c <= s;
-            r <= c | (r & ~p_next);
+            sampling <= p;
+            c <= sampling;
+            resetting <= resetting_next;
+            s <= p & ~handover;
+            r <= resetting_next | handover;
         end
 
     // successive approximation, one search per slice
-    logic [4:0] trim [4];
-    logic [4:0] test [4];
-    logic [4:0] test_next [4];
+    logic [5:0] trim [4];
+    logic [5:0] test [4];
+    logic [5:0] test_next [4];
     logic [3:0] done_next;
-    logic       cal_next;
 
     always_comb begin
         for (int j = 0; j < 4; j++) begin
             test_next[j] = (cal && c[j]) ? test[j] >> 1 : test[j];
-            done_next[j] = test_next[j] == 5'b00000;
+            done_next[j] = test_next[j] == 6'b000000;
         end
         cal_next = cal & ~(&done_next);
     end
@@ -67,14 +82,14 @@ module controller (
     always_ff @(posedge ef or negedge rst_sync_n)
         if (!rst_sync_n) begin
             for (int j = 0; j < 4; j++) begin
-                trim[j] <= 5'b10000;
-                test[j] <= 5'b10000;
+                trim[j] <= 6'b100000;
+                test[j] <= 6'b100000;
             end
         end else begin
             for (int j = 0; j < 4; j++) begin
                 test[j] <= test_next[j];
                 if (cal && c[j])
-                    trim[j] <= (trim[j] & ~(cmp[j] ? test[j] : 5'b00000)) | (test[j] >> 1);
+                    trim[j] <= (trim[j] & ~(cmp[j] ? test[j] : 6'b000000)) | (test[j] >> 1);
             end
         end
 

@@ -5,7 +5,7 @@
 module controller_cosim (
     input  logic [5:0]  in_bits,
     output logic [16:0] out_roles,
-    output logic [21:0] out_codes
+    output logic [25:0] out_codes
 );
 
     controller dut (
@@ -17,12 +17,12 @@ module controller_cosim (
         .c     (out_roles[11:8]),
         .r     (out_roles[15:12]),
         .cal   (out_roles[16]),
-        .trim0 (out_codes[4:0]),
-        .trim1 (out_codes[9:5]),
-        .trim2 (out_codes[14:10]),
-        .trim3 (out_codes[19:15]),
-        .data  (out_codes[20]),
-        .valid (out_codes[21])
+        .trim0 (out_codes[5:0]),
+        .trim1 (out_codes[11:6]),
+        .trim2 (out_codes[17:12]),
+        .trim3 (out_codes[23:18]),
+        .data  (out_codes[24]),
+        .valid (out_codes[25])
     );
 
 endmodule

@@ -18,7 +18,7 @@ CELL_SPICE = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.
 
 INPUTS = ["ef", "rst_n"] + [f"cmp{j}" for j in range(4)]
 ROLES = [f"{role}{j}" for role in "pscr" for j in range(4)] + ["cal"]
-CODES = [f"trim{j}_{k}" for j in range(4) for k in range(5)] + ["data", "valid"]
+CODES = [f"trim{j}_{k}" for j in range(4) for k in range(6)] + ["data", "valid"]
 PORTS = INPUTS + ROLES + CODES + ["vdd", "vss"]
 
 INPUT_BUFFER = {name: "buf_1" for name in INPUTS}

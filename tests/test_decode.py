@@ -95,6 +95,35 @@ def test_late_valid_counts_missing_bits():
     assert result["missing"] == 4
 
 
+def test_lost_bit_after_valid_shows_in_the_lead():
+    lead = [1, 0, 1, 0, 1]
+    waves = make_waves(bits=lead + BITS, flip={2})
+    result = decode.bit_errors(waves, VDD, PER, FIRST + len(lead), BITS, before=lead)
+    assert (result["wrong"], result["missing"], result["extra"]) == (1, 0, 0)
+    assert result["checked"][:len(lead)] == lead
+    unchecked = decode.bit_errors(waves, VDD, PER, FIRST + len(lead), BITS)
+    assert unchecked["errors"] == 0
+
+
+def test_valid_inside_the_lead_checks_from_the_first_strobe():
+    lead = [0, 1, 0, 1, 0, 1]
+    waves = make_waves(bits=lead + BITS, valid_from=FIRST + 4 + 2)
+    result = decode.bit_errors(waves, VDD, PER, FIRST + len(lead), BITS, before=lead)
+    assert result["errors"] == 0
+    assert len(result["checked"]) == 2 + len(BITS)
+
+
+def test_partial_run_checks_the_bits_it_reaches():
+    waves = make_waves(stop_pulses=FIRST + 20)
+    result = decode.bit_errors(waves, VDD, PER, FIRST, BITS, partial=True)
+    assert result["errors"] == 0
+    assert 12 <= len(result["checked"]) <= 18
+    flipped = make_waves(stop_pulses=FIRST + 20, flip={9})
+    assert decode.bit_errors(flipped, VDD, PER, FIRST, BITS, partial=True)["wrong"] == 1
+    with pytest.raises(MeasureError):
+        decode.bit_errors(make_waves(stop_pulses=FIRST + 6), VDD, PER, FIRST, BITS, partial=True)
+
+
 def test_truncated_waveform_fails():
     with pytest.raises(MeasureError):
         decode.bit_errors(make_waves(stop_pulses=FIRST + 20), VDD, PER, FIRST, BITS)
@@ -145,11 +174,12 @@ def write_waves(path, waves, names):
 
 
 def test_main_prints_figures(tmp_path, capsys, monkeypatch):
-    waves = make_waves(first=decode_first(), bits=pattern(), step=1e-9)
+    waves = make_waves(first=0, bits=sequence(), step=1e-9)
     for index, name in enumerate(decode.CAPACITOR_NAMES):
         waves[name] = [0.1 + 0.01 * index] * len(waves["time"])
-    waves[decode.CAPACITOR_NAMES[3]][1000] = 0.9
-    waves[decode.CAPACITOR_NAMES[3]][4000] = 0.587
+    # before release, where every slice is held in R, a spike is not a headroom figure
+    waves[decode.CAPACITOR_NAMES[3]][200] = 0.9
+    waves[decode.CAPACITOR_NAMES[3]][1000] = 0.587
     write_waves(tmp_path / "decode_waves.txt", waves, ALL_NAMES)
     (tmp_path / "decode_params.txt").write_text(f"per {PER} vdd {VDD} alpha 4\n")
     assert decode.main([str(tmp_path)]) == 0
@@ -162,9 +192,20 @@ def test_main_prints_figures(tmp_path, capsys, monkeypatch):
     assert "vcap_max_mv = 587.00" in out
 
 
+def test_main_catches_a_bit_lost_as_valid_rises(tmp_path, capsys):
+    lead = decode_first()
+    waves = make_waves(first=0, bits=sequence(), step=1e-9, valid_from=lead - 3, flip={lead - 4})
+    for name in decode.CAPACITOR_NAMES:
+        waves[name] = [0.3] * len(waves["time"])
+    write_waves(tmp_path / "decode_waves.txt", waves, ALL_NAMES)
+    (tmp_path / "decode_params.txt").write_text(f"per {PER} vdd {VDD} alpha 4\n")
+    assert decode.main([str(tmp_path)]) == 0
+    assert "bit_errors = 1" in capsys.readouterr().out
+
+
 def test_worst_capacitor_in_either_order(tmp_path, capsys):
     for order in (1, -1):
-        waves = make_waves(first=decode_first(), bits=pattern(), step=1e-9)
+        waves = make_waves(first=0, bits=sequence(), step=1e-9)
         names = decode.CAPACITOR_NAMES[::order]
         for index, name in enumerate(names):
             waves[name] = [0.2 + 0.05 * index] * len(waves["time"])
@@ -207,7 +248,7 @@ def decode_first():
     return stimulus.DEFAULT_LEAD
 
 
-def pattern():
+def sequence():
     from discrim import stimulus
 
-    return stimulus.pattern()
+    return stimulus.bit_sequence(stimulus.DEFAULT_LEAD, 2)

@@ -47,11 +47,18 @@ def test_prbs7_is_maximal_length():
 def test_sequence_places_pattern_after_lead():
     lead, trail = 5, 3
     bits = stimulus.bit_sequence(lead, trail)
-    stream = reference_lfsr(32 + lead + trail)
+    stream = reference_lfsr(32 + trail)
     assert len(bits) == lead + 32 + trail
     assert bits[lead:lead + 32] == stream[:32]
-    assert bits[:lead] == stream[32:32 + lead]
-    assert bits[lead + 32:] == stream[32 + lead:]
+    assert bits[:lead] == [1, 0, 1, 0, 1]
+    assert bits[lead + 32:] == stream[32:]
+
+
+def test_lead_alternates_into_the_pattern():
+    for lead in (4, 7, 36):
+        bits = stimulus.bit_sequence(lead, 0)
+        assert bits[lead - 1] == 1 and bits[lead] == 0
+        assert all(bits[index] != bits[index + 1] for index in range(lead - 1))
 
 
 def test_sequence_without_lead_or_trail_is_the_pattern():

@@ -4,7 +4,8 @@ module controller_tb;
 
     localparam logic [31:0] PATTERN = 32'hB5C3_1E6D;
     localparam int SYNC_EDGES = 2;
-    localparam int CAL_OPEN_EDGE = SYNC_EDGES + 23;
+    localparam int TRIM_BITS = 6;
+    localparam int CAL_OPEN_EDGE = SYNC_EDGES + 4 * TRIM_BITS + 3;
     localparam int FIRST_BIT_EDGE = CAL_OPEN_EDGE + 3;
 
     logic       ef = 1'b0;
@@ -12,7 +13,7 @@ module controller_tb;
     logic [3:0] cmp = 4'b0000;
     logic [3:0] p, s, c, r;
     logic       cal;
-    logic [4:0] trim0, trim1, trim2, trim3;
+    logic [5:0] trim0, trim1, trim2, trim3;
     logic       data, valid;
 
     controller dut (.*);
@@ -30,7 +31,7 @@ module controller_tb;
         end
     endtask
 
-    function automatic logic [4:0] trim_of(input int j);
+    function automatic logic [5:0] trim_of(input int j);
         case (j)
             0: return trim0;
             1: return trim1;
@@ -57,11 +58,14 @@ module controller_tb;
     // Decisions follow what the slice integrated: an offset search while cal
     // was closed over P and S, the input bit of its S period once cal was open,
     // and a 1 when cal opened between P and S (C1 and C2 were joined for part
-    // of the C1 window).
+    // of the C1 window). A slice held in R in place of S compares two reset
+    // capacitors; its S record is set unlike its P record, so it decides 1 too.
     int         offset [4];
     logic [3:0] cal_in_p = '0;
     logic [3:0] cal_in_s = '0;
     logic [3:0] sampled_bit = '0;
+    logic [3:0] was_p = '0;
+    logic [3:0] held = '0;
 
     always @(negedge ef)
         for (int j = 0; j < 4; j++) begin
@@ -71,6 +75,10 @@ module controller_tb;
                 cal_in_s[j] = cal;
                 sampled_bit[j] = pattern_bit(edge_index);
             end
+            held[j] = was_p[j] && r[j];
+            if (held[j])
+                cal_in_s[j] = ~cal_in_p[j];
+            was_p[j] = p[j];
         end
 
     always @(negedge ef) begin
@@ -89,7 +97,7 @@ module controller_tb;
     // reference schedule
     int         since_release = 0;
     realtime    release_time = 0;
-    logic [4:0] expected_trim [4];
+    logic [5:0] expected_trim [4];
     logic [3:0] seen_p, seen_s;
 
     function automatic int role_of(input int j, input int n);
@@ -107,13 +115,13 @@ module controller_tb;
         seen_p = '0;
         seen_s = '0;
         for (int j = 0; j < 4; j++)
-            expected_trim[j] = 5'b10000;
+            expected_trim[j] = 6'b100000;
     end
 
     task automatic check_reset_state(input string when);
         check({p, s, c} == 12'h000 && r == 4'b1111, {"all slices in R ", when});
         check(cal === 1'b1, {"cal closed ", when});
-        check({trim0, trim1, trim2, trim3} == {4{5'b10000}}, {"trim codes at 10000 ", when});
+        check({trim0, trim1, trim2, trim3} == {4{6'b100000}}, {"trim codes at 100000 ", when});
         check(data === 1'b0 && valid === 1'b0, {"data and valid low ", when});
     endtask
 
@@ -139,30 +147,39 @@ module controller_tb;
         if (!rst_n)
             check_reset_state("while rst_n is low");
         else begin
+            // the slice that leaves P as cal opens is held in R for one period
             for (int j = 0; j < 4; j++) begin
                 int role;
                 role = role_of(j, n);
+                if (n == CAL_OPEN_EDGE && role == 1)
+                    role = 3;
                 check({p[j], s[j], c[j], r[j]} == 4'b1000 >> role,
                       $sformatf("slice %0d role after edge %0d", j, n));
                 if (p[j])
                     seen_p[j] = 1'b1;
-                if (s[j])
+                if (s[j] || (n == CAL_OPEN_EDGE && role_of(j, n) == 1))
                     seen_s[j] = 1'b1;
                 if (c[j])
                     check(seen_p[j] && seen_s[j],
                           $sformatf("slice %0d reached C through P and S", j));
+                if (s[j])
+                    check(cal || !cal_in_p[j],
+                          $sformatf("slice %0d samples into an open C2 after a joined C1 window", j));
             end
-            if (n >= SYNC_EDGES + 4)
+            if (n == CAL_OPEN_EDGE)
+                check($onehot(p) && s == 4'b0000 && $onehot(c) && $countones(r) == 2,
+                      $sformatf("hand-over roles after edge %0d", n));
+            else if (n >= SYNC_EDGES + 4)
                 check($onehot(p) && $onehot(s) && $onehot(c) && $onehot(r),
                       $sformatf("one slice in each role after edge %0d", n));
 
             for (int j = 0; j < 4; j++)
-                for (int i = 0; i < 5; i++)
+                for (int i = 0; i < TRIM_BITS; i++)
                     if (n == SYNC_EDGES + 4 + j + 4 * i) begin
                         if (expected_trim[j] > offset[j])
-                            expected_trim[j][4 - i] = 1'b0;
-                        if (i < 4)
-                            expected_trim[j][3 - i] = 1'b1;
+                            expected_trim[j][TRIM_BITS - 1 - i] = 1'b0;
+                        if (i < TRIM_BITS - 1)
+                            expected_trim[j][TRIM_BITS - 2 - i] = 1'b1;
                     end
             for (int j = 0; j < 4; j++)
                 check(trim_of(j) == expected_trim[j],
@@ -230,7 +247,7 @@ module controller_tb;
 
         // 9 MHz, release in mid-period
         period = 111.1;
-        set_offsets(13, 22, 0, 31);
+        set_offsets(13, 42, 0, 63);
         wait_edges(4);
         release_reset(0.45);
         wait_edges(70);
@@ -238,14 +255,14 @@ module controller_tb;
         // reset pulse during decoding, then 11 MHz
         assert_reset(0.3);
         period = 90.9;
-        set_offsets(16, 15, 1, 30);
+        set_offsets(32, 31, 1, 62);
         wait_edges(3);
         release_reset(0.62);
         wait_edges(70);
 
         // short reset pulses between two edges, in decoding and in calibration
         period = 100.0;
-        set_offsets(5, 27, 10, 19);
+        set_offsets(5, 55, 20, 38);
         wait_edges(5);
         pulse_reset(0.2);
         wait_edges(12);
