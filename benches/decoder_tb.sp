@@ -1,11 +1,12 @@
 * whole-decoder testbench body, included by the decode and power decks
-* each deck sets freq, alpha, periods and the controller view, and instantiates xdut
+* each deck sets freq, alpha, step, periods and the controller view, and instantiates xdut
 * signoff supplies vdd, the temperature, the models and the listed cells
 .param per={1/freq}
 .param release={3.3*per}
 .csparam per={per}
 .csparam alpha={alpha}
 .csparam periods={periods}
+.csparam step={step}
 .csparam supply={vdd}
 
 .include $ROOT/circuits/slice.sp
@@ -32,7 +33,7 @@ xload_valid valid 0 0 vdd vdd valid_in sky130_fd_sc_hd__inv_2
 set num_threads=1
 let tstop = periods*per
 save v(src) v(rst_n) v(strobe) v(data) v(valid) i(vdd) v(xdut.xquad.xslice0.c1) v(xdut.xquad.xslice0.c2) v(xdut.xquad.xslice1.c1) v(xdut.xquad.xslice1.c2) v(xdut.xquad.xslice2.c1) v(xdut.xquad.xslice2.c2) v(xdut.xquad.xslice3.c1) v(xdut.xquad.xslice3.c2)
-tran 0.5n $&tstop
+tran $&step $&tstop
 echo "supply_v = $&supply"
 echo "per $&per vdd $&supply alpha $&alpha" > decode_params.txt
 set wr_singlescale

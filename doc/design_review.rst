@@ -26,7 +26,7 @@ The plan was reviewed once before design by hand calculation, and a second time 
      - Data moves 0.2 to 10 ns after ef, so a strobe launched by ef races it.
      - Can block decode
      - strobe is d gated by valid, so it rises with the input, half a period after data moved.
-     - ``decode`` bench samples data on strobe, ``decode_delay10`` run with the controller delay at 10 ns
+     - ``decode`` bench samples data on strobe, ``decode_control_delay`` row with the controller delay at 10 ns
    * - R4
      - The co-simulated controller draws nothing, so the power row would print only the analog share.
      - Blocks power row

@@ -32,37 +32,46 @@ module controller (
     // role rotation
     // Slice 0 leaves R at every edge and each other slice enters P one period
     // behind its neighbour, so the stagger after reset needs no counter.
-    // sampling and resetting hold the rotation; s and r are what the slices see.
+    // p, sampling, comparing and resetting hold the rotation; s, c and r are
+    // what the slices see.
     logic [3:0] p_next;
     logic [3:0] sampling;
+    logic [3:0] comparing;
     logic [3:0] resetting;
     logic [3:0] resetting_next;
     logic [3:0] handover;
+    logic [3:0] held;
     logic       cal_next;
 
     assign p_next = resetting & {p[2:0], 1'b1};
-    assign resetting_next = c | (resetting & ~p_next);
+    assign resetting_next = comparing | (resetting & ~p_next);
 
     // The slice leaving P as cal opens began its C1 window with C1 and C2
-    // joined, so its C2 would start near a third of V1. It is shown R instead
-    // of S for that period, and its decision is dropped as before.
+    // joined, so its C2 would start near a third of V1. It is shown R in place
+    // of S, and of C one period later, so its capacitors stay discharged and
+    // its preamp inputs keep the level of its last calibration compare. Its
+    // decision is dropped as before.
     assign handover = p & {4{cal & ~cal_next}};
 
     always_ff @(posedge ef or negedge rst_sync_n)
         if (!rst_sync_n) begin
             p <= 4'b0000;
             sampling <= 4'b0000;
-            c <= 4'b0000;
+            comparing <= 4'b0000;
             resetting <= 4'b1111;
+            held <= 4'b0000;
             s <= 4'b0000;
+            c <= 4'b0000;
             r <= 4'b1111;
         end else begin
             p <= p_next;
             sampling <= p;
-            c <= sampling;
+            comparing <= sampling;
             resetting <= resetting_next;
+            held <= handover;
             s <= p & ~handover;
-            r <= resetting_next | handover;
+            c <= sampling & ~held;
+            r <= resetting_next | handover | (sampling & held);
         end
 
     // successive approximation, one search per slice
@@ -73,7 +82,7 @@ module controller (
 
     always_comb begin
         for (int j = 0; j < 4; j++) begin
-            test_next[j] = (cal && c[j]) ? test[j] >> 1 : test[j];
+            test_next[j] = (cal && comparing[j]) ? test[j] >> 1 : test[j];
             done_next[j] = test_next[j] == 6'b000000;
         end
         cal_next = cal & ~(&done_next);
@@ -88,7 +97,7 @@ module controller (
         end else begin
             for (int j = 0; j < 4; j++) begin
                 test[j] <= test_next[j];
-                if (cal && c[j])
+                if (cal && comparing[j])
                     trim[j] <= (trim[j] & ~(cmp[j] ? test[j] : 6'b000000)) | (test[j] >> 1);
             end
         end
@@ -118,7 +127,7 @@ module controller (
         use_decision = 1'b0;
         decision = 1'b0;
         for (int j = 0; j < 4; j++)
-            if (c[j] && clean[j]) begin
+            if (comparing[j] && clean[j]) begin
                 use_decision = 1'b1;
                 decision = cmp[j];
             end

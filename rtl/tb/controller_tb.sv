@@ -58,14 +58,12 @@ module controller_tb;
     // Decisions follow what the slice integrated: an offset search while cal
     // was closed over P and S, the input bit of its S period once cal was open,
     // and a 1 when cal opened between P and S (C1 and C2 were joined for part
-    // of the C1 window). A slice held in R in place of S compares two reset
-    // capacitors; its S record is set unlike its P record, so it decides 1 too.
+    // of the C1 window). The slice held in R at the hand-over never compares,
+    // so its latch keeps the last decision.
     int         offset [4];
     logic [3:0] cal_in_p = '0;
     logic [3:0] cal_in_s = '0;
     logic [3:0] sampled_bit = '0;
-    logic [3:0] was_p = '0;
-    logic [3:0] held = '0;
 
     always @(negedge ef)
         for (int j = 0; j < 4; j++) begin
@@ -75,10 +73,6 @@ module controller_tb;
                 cal_in_s[j] = cal;
                 sampled_bit[j] = pattern_bit(edge_index);
             end
-            held[j] = was_p[j] && r[j];
-            if (held[j])
-                cal_in_s[j] = ~cal_in_p[j];
-            was_p[j] = p[j];
         end
 
     always @(negedge ef) begin
@@ -147,11 +141,11 @@ module controller_tb;
         if (!rst_n)
             check_reset_state("while rst_n is low");
         else begin
-            // the slice that leaves P as cal opens is held in R for one period
+            // the slice that leaves P as cal opens is shown R in place of S and C
             for (int j = 0; j < 4; j++) begin
                 int role;
                 role = role_of(j, n);
-                if (n == CAL_OPEN_EDGE && role == 1)
+                if ((n == CAL_OPEN_EDGE && role == 1) || (n == CAL_OPEN_EDGE + 1 && role == 2))
                     role = 3;
                 check({p[j], s[j], c[j], r[j]} == 4'b1000 >> role,
                       $sformatf("slice %0d role after edge %0d", j, n));
@@ -168,6 +162,9 @@ module controller_tb;
             end
             if (n == CAL_OPEN_EDGE)
                 check($onehot(p) && s == 4'b0000 && $onehot(c) && $countones(r) == 2,
+                      $sformatf("hand-over roles after edge %0d", n));
+            else if (n == CAL_OPEN_EDGE + 1)
+                check($onehot(p) && $onehot(s) && c == 4'b0000 && $countones(r) == 2,
                       $sformatf("hand-over roles after edge %0d", n));
             else if (n >= SYNC_EDGES + 4)
                 check($onehot(p) && $onehot(s) && $onehot(c) && $onehot(r),
