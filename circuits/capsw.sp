@@ -1,4 +1,4 @@
-.subckt capsw ib c1 c2 p s r cal er ef vdd vss
+.subckt capsw ib c1 c2 c1out c2out p s c r cal er ef vdd vss
 
 * integrating capacitors, c1 two units and c2 one
 * 15.4 um squares near 0.48 pF put v1 at 0.43 V at 10 MHz
@@ -38,6 +38,17 @@ xrst2 c2 r vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.
 xcal c1 cal c2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xcaldummy c1 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
+* compare switches, on only in c
+* the preamp pair takes the same gate charge on both sides, which c2 would feel twice as much as c1
+* outside c the two inputs are shorted and float near the last compare level, so the pair stays balanced
+* nor of c and its buffered copy opens the short before the switches close and after they open
+xconnect c vss vss vdd vdd connect sky130_fd_sc_hd__buf_1
+xpark c connect vss vss vdd vdd park sky130_fd_sc_hd__nor2_1
+xswc1a c1 connect c1out vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xswc1b c1 connect c1out vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xswc2 c2 connect c2out vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xshort c1out park c2out vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
 * half-size replica of the branch node on c2
 * ib carries six cascode drains and the sw0, sw1, sw2 drains; c2 gets three and half of those
 * this holds the charge ratio because ib's charge is carried into c2 at the handover
@@ -50,4 +61,6 @@ xrepn c2 vss vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=
 cw_ib ib vss 10f
 cw_c1 c1 vss 10f
 cw_c2 c2 vss 10f
+cw_c1out c1out vss 2f
+cw_c2out c2out vss 2f
 .ends

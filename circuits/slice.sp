@@ -1,10 +1,10 @@
 .subckt slice vbp vbpc vbpt p s c r cal d er ef trimp trimn cmp vdd vss
 
 xbranch vbp vbpc ib vdd branch
-xcapsw ib c1 c2 p s r cal er ef vdd vss capsw
+xcapsw ib c1 c2 c1out c2out p s c r cal er ef vdd vss capsw
 
 * c2 on the positive input, so a long pulse reads 1
-xpreamp c2 c1 outp outn vbpt trimp trimn vdd vss preamp
+xpreamp c2out c1out outp outn vbpt trimp trimn vdd vss preamp
 
 * latch clock: fires at the rising edge of the compare period, resets as d falls
 xclock c d vss vss vdd vdd clk sky130_fd_sc_hd__and2_1
