@@ -41,9 +41,9 @@ xcal c1 cal c2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.
 xcaldummy c1 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * compare switches, on only in c
-* the preamp pair takes the same gate charge on both sides, which c2 would feel twice as much as c1
-* outside c the two inputs are shorted and float near the last compare level, so the pair stays balanced
-* nor of c and its buffered copy opens the short before the switches close and after they open
+* the pair takes equal gate charge on both sides, which c2 would feel twice as much as c1
+* outside c the inputs are shorted and float at about the last compare level, so the pair rests balanced
+* park, the nor of c and its buffered copy, opens the short before the switches close and closes it after they open
 xconnect c vss vss vdd vdd connect sky130_fd_sc_hd__buf_1
 xpark c connect vss vss vdd vdd park sky130_fd_sc_hd__nor2_1
 xswc1a c1 connect c1out vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
