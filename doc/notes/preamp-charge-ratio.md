@@ -40,7 +40,7 @@ Attempt 1 met the limit, but with under 0.05% to spare. Under mismatch it gave 0
 - c falls as r rises, and the inputs followed C1 and C2 down by about 50 mV through the still-closed compare switches before they opened. This lowered the parked level and, with inputs that do not carry a 2:1 capacitance, moved charge unequally. Attempt 2 gated the resets with park and recovered 0.007%.
 - A single short device puts the same charge on both inputs as it opens, just before the compare switches close. C1 and C2 then give that charge back in equal parts. Attempt 3 splits the short into two units on the c1out side and one on the c2out side of a floating middle node, so each input gets charge in proportion to its side.
 
-With attempt 3 the preamp and its switches move the boundary by under 0.01% at tt, and what remains is the capsw's own 0.10%. Four mismatch samples at tt give 0.110 to 0.134% (sigma 0.010%) with the same command as above.
+With attempt 3 the preamp and its switches move the boundary by under 0.01% at tt, and what remains is the capsw's own 0.10%. Four mismatch samples at tt give 0.110 to 0.133% (sigma 0.010%) with the same command as above.
 
 Other ways were weighed and not simulated. A smaller pair cuts the charge only in proportion to its area, so meeting 0.2% at ff_hot would need a pair of under half the area, which raises the untrimmed offset well past the trim range now being designed. A tail that is off outside C leaves the pair's channel to form at the start of C from C1 and C2 in equal parts, the same 2:1 fault. A half-size preamp replica on C1 would meet the 2:1 rule at both end states, but costs about 5 uA a slice and leaves the preamp in overdrive between compares.
 
