@@ -24,7 +24,7 @@ xrd20 div19 vdd vss sky130_fd_pr__res_high_po w=0.35 l=100
 * 200 fF holds ref against kickback from the pair
 xcref ref vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* tail bias, about 1.6 uA through 700 kOhm at tt
+* tail bias, about 1.1 uA through 700 kOhm at tt
 xmbias bias bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrb1 bias bias1 vss sky130_fd_pr__res_high_po w=0.35 l=50
 xrb2 bias1 bias2 vss sky130_fd_pr__res_high_po w=0.35 l=50
@@ -42,30 +42,34 @@ xrb13 bias12 bias13 vss sky130_fd_pr__res_high_po w=0.35 l=50
 xrb14 bias13 vss vss sky130_fd_pr__res_high_po w=0.35 l=50
 
 * input pair
-xmtail tail bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  ; 6x the bias, 10 uA at tt
-xmin left din tail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; lvt keeps vsd headroom at ss_cold with the gate at 0.57 V
-xmref right ref tail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; 1.2 uA/um, gm/ID about 10 (pfet_lvt L=0.5, tt); area set by offset
+xmtail tail bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58  ; 18x the bias, about 20 uA at tt
+xmin left din tail vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58  ; lvt keeps vsd headroom at ss_cold with the gate at 0.57 V
+xmref right ref tail vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58  ; 0.85 uA/um, gm/ID about 11 (pfet_lvt L=0.5, tt); area set by offset
 * The tail node follows din while din is the lower gate, so it steals current from the pair on
 * rising edges and returns it on falling ones. Half its capacitance, coupled from din, evens the
-* two edges out. Each fF moves the width error by about 0.1% of the period.
-xcneut din tail sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
+* two edges out. Each fF moves the width error by about 0.025% of the period at tt and 0.05% at
+* ss_cold, so it must be chosen again after any change to the pair, the tail or its wiring.
+xcneut din tail sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 
-* hysteresis loads, cross pair 1.5x the diodes for about 60 mV
-* L=1 keeps their offset referred to din near 10 mV sigma
-xmdl left left vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xmdr right right vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xmxl left right vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=1 ad=0.261 as=0.261 pd=2.38 ps=2.38
-xmxr right left vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=1 ad=0.261 as=0.261 pd=2.38 ps=2.38
+* hysteresis loads, cross pair 1.5x the diodes for about 40 mV
+* area and current scaled together for the width error under mismatch
+* l=2 would squeeze the pair into triode at ss_cold
+xmdl left left vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+xmdr right right vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+xmxl left right vss vss sky130_fd_pr__nfet_01v8 w=2.7 l=1 ad=0.783 as=0.783 pd=5.98 ps=5.98
+xmxr right left vss vss sky130_fd_pr__nfet_01v8 w=2.7 l=1 ad=0.783 as=0.783 pd=5.98 ps=5.98
 
-* output stages, one per polarity, each a mirror of the diodes
-xmhm high_mirror right vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xmhd high_mirror high_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmhn high left vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xmhp high high_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmlm low_mirror left vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xmld low_mirror low_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmln low right vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xmlp low low_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* output stages, one per polarity, nmos at two thirds of the diodes
+* their mismatch shifts the edge timing, so the pmos mirrors are l=0.5 and the nmos keep l=1 to
+* leave left and right fast
+xmhm high_mirror right vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xmhd high_mirror high_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmhn high left vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xmhp high high_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmlm low_mirror left vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xmld low_mirror low_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmln low right vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xmlp low low_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * full swing
 xmhip high_b high vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
