@@ -76,3 +76,5 @@ Figures on the schematic, from `signoff sim signoff/discriminator.toml schmitt -
 | power_uw, mean | 37.4 | 70.5 |
 
 The second sizing drew 37.8 uW at tt, 23.9 uW at ss_cold and 59.7 uW at ff_hot, so the supply power of the decoder grows by about 34 uW at tt. The pulse widths and delays are within 0.3 ns of the second sizing at every corner, and the pulse generators are unchanged. The static hysteresis is about 40 mV at tt in both sizings, found by a DC sweep of din up and down in a scratch copy of the bench.
+
+The whole decoder still decodes with the final sizing. `signoff sim signoff/discriminator.toml decode --corner tt --at freq=10e6` gave 0 bit errors, the first valid bit at 2.82 us and analog_power_uw of 224.9. `signoff sim signoff/discriminator.toml decode --corner ff_hot --at freq=11e6` gave 0 bit errors, so the shorter er and ef pulses still set and clear the window latches there, with analog_power_uw of 290.7. The power bench, the decode runs at ss_cold and at 9 MHz, and the resolution search were not run on this sizing.
