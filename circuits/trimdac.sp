@@ -1,4 +1,4 @@
-.subckt trimdac b0 b1 b2 b3 b4 trimp trimn vbn vdd vss
+.subckt trimdac b0 b1 b2 b3 b4 b5 trimp trimn vbn vdd vss
 
 * bit inverters
 xinvp0 bb0 b0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
