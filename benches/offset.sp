@@ -1,5 +1,7 @@
 offset of one slice comparator, before and after the trim search
 
+* signoff supplies vdd, the temperature, the corner models and the mismatch seed
+
 * supplies and bias
 vsup vdd 0 {vdd}
 vgnd vss 0 0
@@ -15,25 +17,29 @@ xcal1 ncal 0 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 xcal2 ncal 0 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 
 * held inputs, c2 on inp and c1 on inn
+* the input difference is vset, plus a servo term that holds the preamp balanced in the dc sweep
 vcm cm 0 0.43
-vdp srcp cm 0
-vdn cm srcn 0
+vset dset 0 0
+eservo diff dset outn outp 0
+edp srcp cm diff 0 0.5
+edn cm srcn diff 0 0.5
 rsrcp srcp c2 100k
 rsrcn srcn c1 100k
 xc2 c2 0 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 xc1a c1 0 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 xc1b c1 0 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 
-* trim code
+* trim code, b5 the msb
 vb0 b0 0 0
 vb1 b1 0 0
 vb2 b2 0 0
 vb3 b3 0 0
 vb4 b4 0 0
+vb5 b5 0 0
 
 * comparator
 xpre c2 c1 outp outn vbpt trimp trimn vdd vss preamp
-xdac b0 b1 b2 b3 b4 trimp trimn vbn vdd vss trimdac
+xdac b0 b1 b2 b3 b4 b5 trimp trimn vbn vdd vss trimdac
 xsa outp outn clk q qb vdd vss strongarm
 
 * c·d-like clock, 10 MHz and 50 ns high, rising at 2 ns
@@ -52,16 +58,16 @@ let vsupply = 0
 let half = 0
 let vcm_v = 0
 let undecided = 0
-let lo = 0
-let hi = 0
-let mid = 0
-let vhalf = 0
+let phase = 0
+let steps = 0
 let k = 0
 let code = 0
 let level = 0
-let th16 = 0
-let th15 = 0
+let lo = 0
+let hi = 0
+let mid = 0
 let thfinal = 0
+let thdc = vector(64)
 let tone = 0
 let tzero = 0
 
@@ -73,148 +79,76 @@ let vsupply = v(vdd)[0]
 let half = vsupply/2
 alter vcm dc = $&vcm_v
 
+* every code goes through the one setter below, and every decision through the one transient
+* phase 0 sweeps the 64 codes at dc with the servo closed
+* phase 1 is the controller's search from the msb with the inputs shorted
+* phase 2 bisects the threshold at the code that the search ends on
+* a decision is one clock edge from the operating point, read 10 ns after clk rises
+while phase < 3
+  if phase eq 0
+    let steps = 64
+    alter eservo gain = 1e3
+  end
+  if phase eq 1
+    alter eservo gain = 0
+    let steps = 6
+    let code = 0
+    let mid = 0
+  end
+  if phase eq 2
+    let steps = 9
+    let lo = -0.008
+    let hi = 0.008
+  end
 
-* threshold at code 10000, 0.05 mV steps
-* each decision is one clock edge from the operating point, read 10 ns after clk rises
-let code = 16
-let level = vsupply*(floor(code/16) - 2*floor(code/32))
-alter vb4 dc = $&level
-let level = vsupply*(floor(code/8) - 2*floor(code/16))
-alter vb3 dc = $&level
-let level = vsupply*(floor(code/4) - 2*floor(code/8))
-alter vb2 dc = $&level
-let level = vsupply*(floor(code/2) - 2*floor(code/4))
-alter vb1 dc = $&level
-let level = vsupply*(floor(code/1) - 2*floor(code/2))
-alter vb0 dc = $&level
-let lo = -0.05
-let hi = 0.05
-let k = 0
-while k < 11
-  let mid = (lo + hi)/2
-  let vhalf = mid/2
-  alter vdp dc = $&vhalf
-  alter vdn dc = $&vhalf
-  tran 0.02n 12n
-  meas tran qv find v(q) at=12n
-  meas tran qbv find v(qb) at=12n
-  if abs(qv - qbv) < half
-    let undecided = undecided + 1
-  end
-  if qv > half
-    let hi = mid
-  else
-    let lo = mid
-  end
-  let k = k + 1
-end
-let th16 = (lo + hi)/2
+  let k = 0
+  while k < steps
+    if phase eq 0
+      let code = k
+    end
+    if phase eq 1
+      let code = code + 2^(5 - k)
+    end
+    if phase eq 2
+      let mid = (lo + hi)/2
+    end
 
-* threshold at code 01111, one step above
-let code = 15
-let level = vsupply*(floor(code/16) - 2*floor(code/32))
-alter vb4 dc = $&level
-let level = vsupply*(floor(code/8) - 2*floor(code/16))
-alter vb3 dc = $&level
-let level = vsupply*(floor(code/4) - 2*floor(code/8))
-alter vb2 dc = $&level
-let level = vsupply*(floor(code/2) - 2*floor(code/4))
-alter vb1 dc = $&level
-let level = vsupply*(floor(code/1) - 2*floor(code/2))
-alter vb0 dc = $&level
-let lo = th16 - 0.001
-let hi = th16 + 0.004
-let k = 0
-while k < 7
-  let mid = (lo + hi)/2
-  let vhalf = mid/2
-  alter vdp dc = $&vhalf
-  alter vdn dc = $&vhalf
-  tran 0.02n 12n
-  meas tran qv find v(q) at=12n
-  meas tran qbv find v(qb) at=12n
-  if abs(qv - qbv) < half
-    let undecided = undecided + 1
-  end
-  if qv > half
-    let hi = mid
-  else
-    let lo = mid
-  end
-  let k = k + 1
-end
-let th15 = (lo + hi)/2
+    foreach bit 0 1 2 3 4 5
+      let level = vsupply*(floor(code/2^$bit) - 2*floor(code/2^($bit + 1)))
+      alter vb$bit dc = $&level
+    end
 
-* trim search as the controller runs it, inputs shorted
-let vhalf = 0/2
-alter vdp dc = $&vhalf
-alter vdn dc = $&vhalf
-let code = 0
-let k = 4
-while k >= 0
-  let code = code + 2^k
-  let level = vsupply*(floor(code/16) - 2*floor(code/32))
-  alter vb4 dc = $&level
-  let level = vsupply*(floor(code/8) - 2*floor(code/16))
-  alter vb3 dc = $&level
-  let level = vsupply*(floor(code/4) - 2*floor(code/8))
-  alter vb2 dc = $&level
-  let level = vsupply*(floor(code/2) - 2*floor(code/4))
-  alter vb1 dc = $&level
-  let level = vsupply*(floor(code/1) - 2*floor(code/2))
-  alter vb0 dc = $&level
-  tran 0.02n 12n
-  meas tran qv find v(q) at=12n
-  meas tran qbv find v(qb) at=12n
-  if abs(qv - qbv) < half
-    let undecided = undecided + 1
+    if phase eq 0
+      op
+      let thdc[k] = v(diff)
+    else
+      alter vset dc = $&mid
+      tran 0.02n 12n
+      meas tran qv find v(q) at=12n
+      meas tran qbv find v(qb) at=12n
+      if abs(qv - qbv) < half
+        let undecided = undecided + 1
+      end
+      if qv > half
+        if phase eq 1
+          let code = code - 2^(5 - k)
+        else
+          let hi = mid
+        end
+      else
+        let lo = mid
+      end
+    end
+    let k = k + 1
   end
-  if qv > half
-    let code = code - 2^k
-  end
-  let k = k - 1
-end
-
-* residual at the final code
-let level = vsupply*(floor(code/16) - 2*floor(code/32))
-alter vb4 dc = $&level
-let level = vsupply*(floor(code/8) - 2*floor(code/16))
-alter vb3 dc = $&level
-let level = vsupply*(floor(code/4) - 2*floor(code/8))
-alter vb2 dc = $&level
-let level = vsupply*(floor(code/2) - 2*floor(code/4))
-alter vb1 dc = $&level
-let level = vsupply*(floor(code/1) - 2*floor(code/2))
-alter vb0 dc = $&level
-let lo = -0.008
-let hi = 0.008
-let k = 0
-while k < 9
-  let mid = (lo + hi)/2
-  let vhalf = mid/2
-  alter vdp dc = $&vhalf
-  alter vdn dc = $&vhalf
-  tran 0.02n 12n
-  meas tran qv find v(q) at=12n
-  meas tran qbv find v(qb) at=12n
-  if abs(qv - qbv) < half
-    let undecided = undecided + 1
-  end
-  if qv > half
-    let hi = mid
-  else
-    let lo = mid
-  end
-  let k = k + 1
+  let phase = phase + 1
 end
 let thfinal = (lo + hi)/2
 
 * decision time and hold, 0.5 mV either side of the trimmed threshold
 * q is read again after the clock has fallen, as the controller reads it
 let mid = thfinal + 0.0005
-let vhalf = mid/2
-alter vdp dc = $&vhalf
-alter vdn dc = $&vhalf
+alter vset dc = $&mid
 tran 0.02n 62n
 meas tran tdec1 trig v(clk) val=$&half rise=1 targ v(xsa.op) val=$&half rise=1
 meas tran qearly find v(q) at=12n
@@ -224,9 +158,7 @@ if (qearly < half) | (qlate < half)
   let undecided = undecided + 1
 end
 let mid = thfinal - 0.0005
-let vhalf = mid/2
-alter vdp dc = $&vhalf
-alter vdn dc = $&vhalf
+alter vset dc = $&mid
 tran 0.02n 62n
 meas tran tdec0 trig v(clk) val=$&half rise=1 targ v(xsa.on) val=$&half rise=1
 meas tran qearly find v(q) at=12n
@@ -236,15 +168,41 @@ if (qearly > half) | (qlate > half)
   let undecided = undecided + 1
 end
 
-* untrimmed offset is taken at zero trim current, halfway between codes 01111 and 10000
-let untrimmed_mv = 1e3*abs(th16 + th15)/2
+* dc steps, which must all fall as the code rises
+let nonmonotonic = 0
+let stepmax = 0
+let k = 0
+while k < 63
+  let step = thdc[k] - thdc[k + 1]
+  if step <= 0
+    let nonmonotonic = nonmonotonic + 1
+  end
+  if step > stepmax
+    let stepmax = step
+  end
+  let k = k + 1
+end
+
+* zero trim current lies halfway between codes 31 and 32
+* the dc sweep and the latch decisions differ by the kickback offset alone, the same at every code,
+* so the untrimmed threshold is the dc one moved by the difference found at the final code
+let thzero = (thdc[31] + thdc[32])/2
+let range_v = min(thdc[0] - thzero, thzero - thdc[63])
+let untrimmed = thzero + thfinal - thdc[code]
+
+let untrimmed_mv = 1e3*abs(untrimmed)
 let trimmed_mv = 1e3*abs(thfinal)
-let lsb_mv = 1e3*(th15 - th16)
+let lsb_mv = 1e3*(thdc[0] - thdc[63])/63
+let step_max_mv = 1e3*stepmax
+let range_mv = 1e3*range_v
 let decide_ns = 1e9*max(tone, tzero)
 let vcm_mv = 1e3*vcm_v
 echo "vcm_mv = $&vcm_mv"
 echo "code = $&code"
 echo "lsb_mv = $&lsb_mv"
+echo "step_max_mv = $&step_max_mv"
+echo "range_mv = $&range_mv"
+echo "nonmonotonic_steps = $&nonmonotonic"
 echo "decide_ns = $&decide_ns"
 echo "undecided = $&undecided"
 echo "untrimmed_mv = $&untrimmed_mv"
