@@ -10,7 +10,7 @@ xcapsw ib c1 c2 c1out c2out p s c r cal er ef vdd 0 capsw
 
 * the preamp is the integrators' real load, switched onto them in c
 xpreamp c2out c1out outp outn vbpt trimp trimn vdd 0 preamp
-xdac 0 0 0 0 vdd trimp trimn vbn vdd 0 trimdac
+xdac 0 0 0 0 0 vdd trimp trimn vbn vdd 0 trimdac
 
 * edge pulses and roles from ideal sources through kit buffers
 * rising edges at per/2 + k per, falling edges duty per later
