@@ -50,6 +50,11 @@ xclkbuf clkin vss vss vdd vdd clk sky130_fd_sc_hd__buf_2
 * decision read by a kit inverter, as at the controller crossing
 xqload q vss vss vdd vdd qread sky130_fd_sc_hd__inv_1
 
+* the latch decides from the operating point that each transient starts from; at the default
+* reltol that point was loose by about 1 mV at the input and hung on the previous analysis,
+* so one search could end a step away from the threshold that a fresh sweep finds
+.option reltol=1e-5
+
 .control
 set num_threads=1
 
