@@ -29,6 +29,10 @@ xload_data data 0 0 vdd vdd data_in sky130_fd_sc_hd__inv_2
 xload_strobe strobe 0 0 vdd vdd strobe_in sky130_fd_sc_hd__inv_2
 xload_valid valid 0 0 vdd vdd valid_in sky130_fd_sc_hd__inv_2
 
+* about 1800 devices with the six-bit trim DACs, where klu takes about a quarter off
+* the run time (ten periods at tt, 154 s against 110 s, with the DAC units written out)
+.options klu
+
 .control
 set num_threads=1
 let tstop = periods*per

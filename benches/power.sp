@@ -22,6 +22,4 @@ xcells ef rst_n cmp0 cmp1 cmp2 cmp3 p0 p1 p2 p3 s0 s1 s2 s3 c0 c1 c2 c3 r0 r1 r2
 
 xdut din rst_n ibias data strobe valid vdd 0 decoder
 
-* about 3900 transistors, where klu is far quicker than the default solver
-.options klu
 .end
