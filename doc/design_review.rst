@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed once before design by hand calculation, and a second time on the plan and the specification alone. Each finding below names the failing case, its severity, the fix taken in the circuit or logic, and the bench or run that covers it in this project. A finding whose covering part is not built yet names the pending entry that holds it open.
+The plan was reviewed once before design by hand calculation, and a second time on the plan and the specification alone. V1 to V9 come from a review after the first whole-circuit landing, of its netlists, benches, figures and pending list. Each finding below names the failing case, its severity, the fix taken in the circuit or logic, and the bench or run that covers it in this project. A finding whose covering part is not built yet names the pending entry that holds it open.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan was reviewed once before design by hand calculation, and a second time 
      - A dummy gate on C1 takes Cox·W·L·V1 (about 8 fC) while the bootstrapped input pair takes only overlap charge (about 0.8 fC), a 0.85% threshold shift that calibration cannot see.
      - Costs margin
      - No dummy gate. The ratio rule is stated as charge between the reset and compare states, and the preamp sits on C1 and C2 alike.
-     - ``ratio`` bench (``charge_ratio`` row) with the preamp as the load. It shows a larger shift from the preamp's own input charge, which is listed as missed.
+     - ``ratio`` bench (``charge_ratio`` row) with the preamp as the load. It showed a larger shift from the preamp's own input charge, mended under V1.
    * - R2
      - A PMOS tail biased from vbn draws nine times its current. The latch clock c·d had no source.
      - Blocks building
@@ -67,3 +67,48 @@ The plan was reviewed once before design by hand calculation, and a second time 
      - Blocks decode
      - Every role and cal output is its own flip-flop with no gate after it.
      - Controller testbench checks the one-hot roles each period. The power run decodes the pattern with the kit-cell controller (``power_run_decode`` row).
+   * - V1
+     - The preamp input pair takes unequal charge from C1 and C2 between reset and compare: a boundary shift of 0.36% at tt, 0.23% at ss_cold and 0.63% at ff_hot against 0.2%.
+     - Misses a row
+     - The preamp is switched onto the capacitors only in C, through compare switches whose C1 side is twice the C2 side. Outside C its inputs are parked, shorted through a 2:1 split round a middle node, and the resets wait for the compare switches to open.
+     - ``ratio`` bench (``charge_ratio`` row) at the three corners with the preamp and the trim DAC as load, and the planted fault ``capsw_c2_two_units`` aimed at that row
+   * - V2
+     - The slice in P when cal opens starts with C1 and C2 joined and overdrives its C2 (737 mV at ff_hot and 9 MHz). Holding both slices whose P or S overlapped cal in R would break the one-hot rotation and lose two bits.
+     - Costs headroom
+     - Only the slice that leaves P when cal opens is shown R in place of S and then C, so its C2 never integrates after a joined C1 window and its preamp inputs keep their parked level. The rotation registers run on unchanged and stay one-hot.
+     - Controller testbench (``make logic-test``) checks the roles at the opening edge and the next, and one-hot roles every period. The decode stimulus ends its lead with alternating bits and the bit check starts at the first strobe. ``capacitor_headroom`` is taken from reset release.
+   * - V3
+     - Trim range below the worst untrimmed offset at ss_cold, mid-scale steps that fall the wrong way, and a residual of one full step (2.73 mV against 3 mV).
+     - Costs margin
+     - Six bits: seven thermometer segments of eight units over three binary bits, units w = 1, l = 8, and a six-step search in the controller. The offset bench decides at reltol = 1e-5.
+     - ``offset`` bench, 20 samples at each corner: rows ``trim_residual`` (1.5 mV) and ``trim_monotonic``, the goal ``trim_range_margin_mv`` (each corner's range against 1.2 times its worst untrimmed offset), and ``offset_trimmed``
+   * - V4
+     - The width error of schmitt_edge has a sigma of 0.25% under mismatch, which calibration cannot remove.
+     - Blocks a row
+     - schmitt_edge scaled by three. Its random part is budgeted from the threshold budget's reserve at ±0.6% (mean ± 3 sigma of 20 samples at tt), beside the nominal ±0.3% at every corner.
+     - ``schmitt`` bench, rows ``schmitt_width_mismatch`` and ``schmitt_width_error``
+   * - V5
+     - The decode step of 0.5 ns was never compared with a finer one, while the resolution is a fraction of a nanosecond of pulse width.
+     - Can bias resolution
+     - The resolution's two boundary points are run once at a 0.1 ns step, outside CI.
+     - The recorded run in the note on the decode time step (doc/notes/time-step.md)
+   * - V6
+     - No decode run combines the mismatches that calibration does not remove.
+     - Untested case
+     - None needed in the circuit.
+     - ``decode_mismatch`` row: decode at 10 MHz and 4% deviation, four fixed-seed samples at tt, every one error-free
+   * - V7
+     - Probes, the resolution command and LVS would lose the quad once it is extracted.
+     - Blocks every decoder row
+     - To be taken before the quad is drawn: the quad at the benches' top level, listed among the resolution command's cells, the slice reachable for LVS.
+     - Not built: pending ``quad_layout``
+   * - V8
+     - A half-width replica wire keeps about 96% of the branch wire's capacitance.
+     - Costs margin
+     - To be drawn as a half-length wire on the same layer, width and neighbours.
+     - Not built: pending ``quad_layout``, with the quad bench's boundary-shift row
+   * - V9
+     - The power run starts late and runs alone, past the CI budget.
+     - Costs CI time
+     - The power deck runs 50 periods, which its power window and decoded bits need, and shares its testbench body with the decode deck.
+     - The CI time of the clean-clone run in the README

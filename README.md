@@ -2,7 +2,7 @@
 
 suipwm-discriminator is a self-calibrating PWM data discriminator in SKY130 for the implanted receiver of an inductively powered neurostimulator. It takes the envelope detector's pulse stream at 9 to 11 MHz and recovers one bit per period from the pulse width alone, with no clock, no reference level and no filter. A pulse longer than half the preceding period is a 1.
 
-Each bit is decided by double integration. A cascoded PMOS branch charges C1 over a whole input period (rising edge to rising edge) and then C2 = C1/2 over the next pulse. C2 ends above C1 exactly when that pulse is longer than half the period, so the 50% boundary comes from a capacitor ratio and a time ratio. Four slices rotate through precharge, sampling, comparison and reset, so a bit leaves the decoder every period. After reset a controller joins C1 and C2 in every slice and runs a successive-approximation search on each comparator's 5-bit trim before it releases data.
+Each bit is decided by double integration. A cascoded PMOS branch charges C1 over a whole input period (rising edge to rising edge) and then C2 = C1/2 over the next pulse. C2 ends above C1 exactly when that pulse is longer than half the period, so the 50% boundary comes from a capacitor ratio and a time ratio. Four slices rotate through precharge, sampling, comparison and reset, so a bit leaves the decoder every period. After reset a controller joins C1 and C2 in every slice and runs a successive-approximation search on each comparator's 6-bit trim (seven thermometer segments over three binary bits) before it releases data.
 
 ```
            +--------------+  d, er, ef       +------------------ quad -------------------+
@@ -13,7 +13,7 @@ Each bit is decided by double integration. A cascoded PMOS branch charges C1 ove
  rst_n -->+--------------+ roles p s c r [3:0], cal      ^ trimp, trimn x4      | cmp[3:0]
           |  controller  |------------------------------>|                      |
           | (SystemVer.) |<--------------------------------------------------------+
-          |              |--- trim[3:0][4:0] --> trimdac x4
+          |              |--- trim[3:0][5:0] --> trimdac x4
           +--------------+--> data, valid;  strobe = d and valid
  ibias --> bias --> vbp, vbpc (branches), vbpt (preamp tails), vbn (DACs)
 ```

@@ -10,4 +10,4 @@ The headroom figure is now taken from the first valid bit to the last pattern bi
 
 A first fix held both slices whose P or S overlapped cal in R when cal opened. That breaks the rotation, because slice 0 leaves R at every edge: two slices would be in P one edge later and none two edges later, and two pattern bits would be lost while valid is high. It was not built.
 
-The controller now keeps the rotation in registers of its own (p, sampling, c, resetting) and drives s and r from two more flip-flops. At the edge where cal opens, the slice leaving P is shown R instead of S for one period, so both of its capacitors are discharged and its window latches are held reset. It reaches C at the next edge with the rotation unchanged, and its decision is dropped as before. The controller testbench checks the roles at that edge and that no slice is in S with cal open after a P with cal closed. The decode stimulus now leads into the pattern with alternating bits, and the decode measurement checks every bit from the first strobe on, so a bit lost as valid rises is counted. The headroom figure (vcap_max_mv) is taken from reset release again: 456 mV at tt and 10 MHz (`signoff sim signoff/discriminator.toml decode --corner tt --at freq=10e6`, before the comparator and DAC changes of the same release).
+The controller now keeps the rotation in registers of its own (p, sampling, c, resetting) and drives s and r from two more flip-flops. At the edge where cal opens, the slice leaving P is shown R instead of S for one period, so both of its capacitors are discharged and its window latches are held reset. At the next edge, where the rotation takes it to C, it is shown R once more, so its compare switches stay open and its preamp inputs keep their parked level instead of being joined to a discharged capacitor pair. The rotation registers run on unchanged, and the slice enters P again at its normal edge. Its decision is dropped as before. The controller testbench checks the roles at that edge and that no slice is in S with cal open after a P with cal closed. The decode stimulus now leads into the pattern with alternating bits, and the decode measurement checks every bit from the first strobe on, so a bit lost as valid rises is counted. The headroom figure (vcap_max_mv) is taken from reset release again: 456 mV at tt and 10 MHz (`signoff sim signoff/discriminator.toml decode --corner tt --at freq=10e6`, before the comparator and DAC changes of the same release).

@@ -49,3 +49,9 @@ Other ways were weighed and not simulated. A smaller pair cuts the charge only i
 The preamp and its load are unchanged, so the offset bench, which drives the preamp directly, is not affected, and no offset run was made for this change. Outside C the preamp now rests balanced, so it starts each compare from a common-mode step of about 30 mV and the signal itself (under 40 mV at 4% deviation) rather than from full overdrive. In a scratch copy of the ratio bench at ss_cold and 11 MHz with c held high, the difference between the preamp outputs 41.8 ns after c rose was within 0.04 mV of its value 400 ns after, which is well under 0.5 mV referred to the input. The latch clock is still c·d from the slice.
 
 The whole decoder with attempt 3 decoded the pattern at tt and 10 MHz with 0 bit errors, a first valid bit at 2.82 us, a highest capacitor voltage of 461 mV and an analog power of 191.2 uW, the same as before the change (`signoff sim signoff/discriminator.toml decode --corner tt --at freq=10e6`, which also ran the 10 ns controller delay case with 0 bit errors).
+
+## Planted fault
+
+The planted capsw fault builds C2 from two units, as C1 is built (tests/faults/capsw_c2_two_units.patch). The ratio bench then prints a threshold shift of about 24% at tt, and the charge_ratio row fails. The issue's other example, the branch-node replica left off C2, was tried first in a scratch copy of capsw: it moved the shift only to 0.159% at tt and 0.177% at ff_hot, inside the 0.2% row, so it would not have been caught and was not kept. The replica is worth about 0.06% at this size, which the layout's wiring (design review finding V8) can outweigh; the quad bench's boundary-shift row is meant to hold it once the quad is drawn.
+
+With the six-bit trim DAC as load, the ratio bench prints 0.092% at tt, 0.111% at ss_cold and 0.084% at ff_hot (`signoff sim signoff/discriminator.toml ratio --corner C -j 1`), the same as with the five-bit DAC.
