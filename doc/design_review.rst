@@ -91,7 +91,7 @@ The plan was reviewed once before design by hand calculation, and a second time 
      - The decode step of 0.5 ns was never compared with a finer one, while the resolution is a fraction of a nanosecond of pulse width.
      - Can bias resolution
      - The resolution's two boundary points are run once at a 0.1 ns step, outside CI.
-     - The recorded run in the note on the decode time step (doc/notes/time-step.md)
+     - The recorded run in the note "Decode time step at the resolution boundary"
    * - V6
      - No decode run combines the mismatches that calibration does not remove.
      - Untested case

@@ -65,13 +65,15 @@ The PDK (sky130A under `PDK_ROOT`), ngspice 45, Icarus Verilog 13 and the projec
 make all && signoff sim signoff/discriminator.toml decode --corner tt --at freq=10e6
 ```
 
-The tests (pytest on the measurement code, the controller testbench, then `signoff run` on the whole configuration) are run with:
+The tests (pytest on the measurement code, the controller testbench, then `signoff run` on the whole configuration) are run with the command below, which first installs the Python packages that they import (`make deps`, pytest from PyPI):
 
 ```
 make test
 ```
 
 `signoff` is a tool this project needs and does not contain. It runs the benches at the typical, slow and fast corners, with mismatch where a row asks for it, and holds each figure to the specification's limits in signoff/discriminator.limits.toml. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, which CI prints.
+
+The crossings of the corners (slow transistors at low supply against low passives, fast and hot at low supply, fast transistors against high passives) and the decode runs at a 0.1 ns step are run outside CI with benches/crossings.toml, which includes the sign-off configuration and adds those corners, for example `signoff sim benches/crossings.toml schmitt --corner ff_hot_1v62 --samples 0`. Their figures are in the notes "Crossings outside CI" and "Decode time step at the resolution boundary" under doc/notes.
 
 ## Layout of the repository
 

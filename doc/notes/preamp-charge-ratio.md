@@ -52,6 +52,6 @@ The whole decoder with attempt 3 decoded the pattern at tt and 10 MHz with 0 bit
 
 ## Planted fault
 
-The planted capsw fault builds C2 from two units, as C1 is built (tests/faults/capsw_c2_two_units.patch). The ratio bench then prints a threshold shift of about 24% at tt, and the charge_ratio row fails. The issue's other example, the branch-node replica left off C2, was tried first in a scratch copy of capsw: it moved the shift only to 0.159% at tt and 0.177% at ff_hot, inside the 0.2% row, so it would not have been caught and was not kept. The replica is worth about 0.06% at this size, which the layout's wiring (design review finding V8) can outweigh; the quad bench's boundary-shift row is meant to hold it once the quad is drawn.
+The planted capsw fault builds C2 from two units, as C1 is built (the fault entry capsw_c2_two_units). The ratio bench then prints a threshold shift of about 24% at tt, and the charge_ratio row fails. The other slip considered, the branch-node replica left off C2, was tried first in a scratch copy of capsw: it moved the shift only to 0.159% at tt and 0.177% at ff_hot, inside the 0.2% row, so it would not have been caught and was not kept. The replica is worth about 0.06% at this size, which the layout's wiring (design review finding V8) can outweigh; the quad bench's boundary-shift row is meant to hold it once the quad is drawn.
 
 With the six-bit trim DAC as load, the ratio bench prints 0.092% at tt, 0.111% at ss_cold and 0.084% at ff_hot (`signoff sim signoff/discriminator.toml ratio --corner C -j 1`), the same as with the five-bit DAC.
