@@ -20,42 +20,52 @@ Each bit is decided by double integration. A cascoded PMOS branch charges C1 ove
 
 ## Results
 
-All figures below are on the schematic (hand-written netlists with estimated wire loads, no extracted layout) and come from the run `signoff run signoff/discriminator.toml` made by `.ci/run` in a clean clone of commit 35b3471 on 2026-12-22. It ended in `SIGNOFF OPEN`: nothing is signed off, and the rows listed in signoff/pending are open.
+All figures below are on the schematic (hand-written netlists with estimated wire loads, no extracted layout) and come from the run `signoff run signoff/discriminator.toml` made by `.ci/run` in a clean clone of commit f5ff887 on 2026-12-23. It ended in `SIGNOFF OPEN`: nothing is signed off, and the rows listed in signoff/pending are open.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
 | bit errors, 10 MHz, 4% deviation (decode_typ) | 0 bits | 0 | tt | met |
 | bit errors, 9 and 11 MHz, 4% deviation (decode_4pct) | 0 bits | 0 | tt, ss_cold, ff_hot | met |
-| first valid bit after reset release (first_bit) | 10 us | 3.14 us | ss_cold, 9 MHz | met |
-| smallest error-free deviation (resolution) | 2% | 0.7% | tt | met |
-| offset after calibration, worst of 20 samples (offset_trimmed) | 3 mV | 2.73 mV | ff_hot, sample 17 | met |
-| offset before trim, 60 samples (offset_untrimmed) | printed | 0.017 to 21.1 mV | all corners | stretch |
-| supply power, 1.8 V, 10 MHz, controller as kit cells (power) | 400 uW | 211 uW | tt | met |
-| 1% resolution (resolution_1pct) | 1% | 0.7% | tt | stretch, met |
+| first valid bit after reset release (first_bit) | 10 us | 3.58 us | ss_cold, 9 MHz | met |
+| smallest error-free deviation (resolution) | 2% | 0.6% | tt | met; the search's lowest point, see below |
+| offset after calibration, worst of 20 samples (offset_trimmed) | 3 mV | 0.98 mV | ff_hot, sample 5 | met |
+| offset before trim, 60 samples (offset_untrimmed) | printed | 0.0003 to 20.9 mV | all corners | stretch |
+| supply power, 1.8 V, 10 MHz, controller as kit cells (power) | 400 uW | 254.8 uW | tt | met |
+| 1% resolution (resolution_1pct) | 1% | 0.6% | tt | stretch, met |
 | bit errors at 15 MHz (decode_15mhz) | 0 bits | 0 | tt | stretch, met |
+| integrator threshold shift with the preamp and trim DAC as load (charge_ratio) | 0.2% | 0.111% | ss_cold | met |
+| offset after the trim search, every sample (trim_residual) | 1.5 mV | 0.86 mV | tt, sample 5 | met |
+| trim DAC steps that do not fall, every sample (trim_monotonic) | 0 | 0 | all corners | met |
+| trim range less 1.2 times the worst untrimmed offset, each corner (goal trim_range_margin_mv) | at least 0 | 2.56 mV | ss_cold (22.14 against 16.32 mV) | met |
+| Schmitt pulse-width distortion (schmitt_width_error) | ±0.3% | 0.066% | ff_hot | met |
+| Schmitt width error under mismatch, mean ± 3 sigma of 20 samples (schmitt_width_mismatch) | ±0.6% | −0.34 to 0.45% | tt | met |
+| bit errors, four mismatch samples of the whole decoder (decode_mismatch) | 0 bits | 0 | tt, 10 MHz | met |
 | bit errors with the controller 10 ns late (decode_control_delay) | 0 bits | 0 | tt | met |
-| highest capacitor voltage from the first valid bit (capacitor_headroom) | 600 mV | 576 mV | ff_hot, 9 MHz | met |
+| highest capacitor voltage from reset release (capacitor_headroom) | 600 mV | 587.8 mV | ff_hot, 9 MHz | met |
 | bit errors of the kit-cell controller run (power_run_decode) | 0 bits | 0 | tt | met |
-| Schmitt pulse-width distortion (schmitt_width_error) | ±0.3% | 0.028% | tt | met |
-| integrator threshold shift with the preamp as load (charge_ratio) | 0.2% | 0.63% | ff_hot | missed, pending |
 | model resolution, model agreement | | not built | | pending |
 | controller bench around the model, reset test | | not built | | pending |
 | controller flow violations, setup and hold slack | | not built | | pending |
 
-The analog share of the supply power, from the co-simulated decode runs (`analog_power_uw`), is 191 uW at tt and 10 MHz, 157 to 159 uW at ss_cold and 232 to 235 uW at ff_hot.
+The resolution search tries 1.0, 1.5, 2.0 and 2.5%, then four steps of 0.1% below the smallest clean one. Every point down to 0.6% decoded without error, so 0.6% is the lowest point that the search tries, not the circuit's boundary: single runs outside CI decoded cleanly down to 0.3% at tt (the note "Decode time step at the resolution boundary").
 
-CPU time of one run on one thread, each taken from a `signoff sim` of that bench on this machine:
+The analog share of the supply power, from the co-simulated decode runs (`analog_power_uw`), is 226 uW at tt and 10 MHz (214 to 225 uW over the four mismatch samples), 178 to 180 uW at ss_cold and 289 to 292 uW at ff_hot.
 
-| bench | what one run is | CPU time |
+Outside CI, the crossings of the corners are in the note "Crossings outside CI". Two cases there are open and listed in signoff/pending: the Schmitt width error at ff, 1.62 V and 85 C (0.547%), and the trim range and residual at ff, 1.98 V and 85 C with res and cap high.
+
+Times of single runs on one thread, each from a `signoff sim` of that bench on this machine, with the other runs named beside it:
+
+| bench | what one run is | time |
 |---|---|---|
-| decode | one corner and frequency, 69 periods | 5.7 min (tt, 10 MHz), 5.8 min (ff_hot, 9 MHz) |
-| resolution | eight decode runs, four at a time | 54 min of CPU, 14 min of wall time alone, 20 min inside the whole run |
-| power | 69 periods with the controller as 2893 transistors | 20.5 min |
-| offset | one mismatch sample | 19 s (tt) |
-| schmitt | a few periods of schmitt_edge | 11 s |
-| ratio | one slice's integrators over four periods | 20 s |
+| decode | one corner and frequency, 71 periods at a 0.5 ns step | about 13 min (from ten periods in 112 s beside one other run); 19 to 21 min of wall time beside seven other runs; 25 to 27 min inside the whole run |
+| decode, 0.1 ns step | the same at the finer step, outside CI | about 50 min beside other runs |
+| resolution | eight decode runs, four at a time | 52 min of wall time inside the whole run |
+| power | 50 periods with the controller as kit cells at transistor level | 35 min of wall time beside six other runs; 34 min at the end of the whole run |
+| offset | one mismatch sample | 46 s (tt, beside three other samples) |
+| schmitt | a few periods of schmitt_edge | 18 s (tt, alone) |
+| ratio | one slice's integrators, two rounds of four periods | 92 s (tt, alone) |
 
-The whole `signoff run` took 34 minutes on 8 cores, above the 30 minutes aimed at, mostly because the power run starts late and runs alone.
+The whole `signoff run` in that clean clone took 76 minutes on 8 cores, against the 45 minutes aimed at. A decode run outside CI at a 0.1 ns step shared the machine for its first 48 minutes, so the figure is somewhat high, but the run is over the aim without it: the six-bit trim DACs, the switched preamp and the larger schmitt_edge made each decode run more than twice as long as at the last landing (5.7 min), and the power run starts only after the decode points and the 60 offset samples. This is listed in signoff/pending.
 
 ## Running it
 

@@ -1,0 +1,30 @@
+# Decode time step at the resolution boundary
+
+## Cause
+
+The decode and power decks run `tran 0.5n`, chosen for run time (the note "Whole-decoder run over its time limit"). The resolution of 0.7% in the first landing is 0.7 ns of pulse width at 10 MHz, close to the step, and no whole run at a finer step had been completed, so the step's effect on the boundary was not known (design review finding V5).
+
+## Runs
+
+The resolution command searches deviations of 1.0, 1.5, 2.0 and 2.5% and then four steps of 0.1% below the smallest clean one. On the first landing its boundary was 0.7% clean and 0.6% with errors. The same deviations, and the one below, were run once at a 0.1 ns step on the present circuit, outside CI, and beside them at the CI's 0.5 ns step:
+
+    signoff sim benches/crossings.toml decode --corner tt --samples 0 --at freq=10e6 --at alpha=0.6,0.7 --at step=1e-10 --at ctrl_delay=1e-9 -j 2
+    signoff sim benches/crossings.toml decode --corner tt --samples 0 --at freq=10e6 --at alpha=0.6,0.7 --at ctrl_delay=1e-9 -j 2
+
+(and the same with alpha 0.3, 0.4 and 0.5). The runs at 0.6 and 0.7% used commit 69dda97's netlists before its DAC change, which leaves nominal figures unchanged; the others used commit 69dda97.
+
+| deviation | bit errors, 0.5 ns step | bit errors, 0.1 ns step | highest capacitor voltage, 0.5 / 0.1 ns |
+|---|---|---|---|
+| 0.7% | 0 | 0 | 436.12 / 436.10 mV |
+| 0.6% | 0 | 0 | 435.83 / 435.81 mV |
+| 0.5% | 0 | 0 | 435.57 / 435.52 mV |
+| 0.4% | 0 | not run | 435.28 mV |
+| 0.3% | 0 | not run (started, and stopped to free the machine for CI) | 434.97 mV |
+
+Every run gave a first valid bit at 3.2233 us and an analog power of 226.3 uW. A 0.1 ns run took about 50 minutes of wall time on a shared machine, against about 13 minutes for a 0.5 ns run.
+
+## Result
+
+The two steps agree at every deviation run at both. The CI decks keep their 0.5 ns step.
+
+The present circuit decodes cleanly down to 0.3% on the nominal circuit at tt, where the first landing failed at 0.6%: the switched preamp and the threefold schmitt_edge took out most of its systematic threshold error (charge ratio 0.09%, Schmitt width error 0.06%, trimmed offset under 1 mV). The resolution command's fine round stops four steps below its smallest clean coarse point, so it now reports 0.6%, a bound set by the search and not the circuit's boundary, and no deviation with errors was found to compare the two steps at. A run with errors at 0.5 ns would take a deviation below 0.3%; none was run.
