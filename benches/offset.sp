@@ -51,8 +51,8 @@ xclkbuf clkin vss vss vdd vdd clk sky130_fd_sc_hd__buf_2
 xqload q vss vss vdd vdd qread sky130_fd_sc_hd__inv_1
 
 * the latch decides from the operating point that each transient starts from; at the default
-* reltol that point was loose by about 1 mV at the input and hung on the previous analysis,
-* so one search could end a step away from the threshold that a fresh sweep finds
+* reltol its decision hung on the analyses run before it, and one search ended about 1 mV from
+* the threshold that a fresh sweep finds; at 1e-5 the two agreed (see the trim DAC note)
 .option reltol=1e-5
 
 .control

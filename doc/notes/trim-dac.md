@@ -8,7 +8,7 @@ The first trim DAC was five binary bits (units of 1, 2, 4, 8 and 16). Its first 
 
 1. Five binary bits, units w = 0.42, l = 2 at about 35 nA (the first landing): figures above.
 2. Six bits: the three MSBs drive seven equal thermometer segments of eight units each, decoded by kit cells (nor3, nor2, a21oi, inv, o21ai, nand2, nand3), and the three LSBs stay binary (1, 2 and 4 units). A higher code only adds segments, so the large steps cannot fall the wrong way. Where the binary bits hand over to the next segment, eight units come in and seven go out, a one-unit step. The units grew to w = 1, l = 8 at about 20 nA for a unit mismatch near 3%, so the spread of that step is about 0.12 of a unit. The local bias copies the vbn diode through eight vbn-sized devices in series; narrower segments moved the copy ratio by 18% either way over the corners.
-3. The offset bench then failed one sample at ff_hot: after the search, the latch still decided 1 at 0.5 mV below the threshold that the bisection had found. The cause was the bench's numerics, not the DAC. Each decision is a transient that starts from an operating point, and at the default reltol that point was loose by about 1 mV at the input and depended on the previous analysis: a sweep of the input from below and from above put the threshold at −0.2 mV, while the bisection, after the search's history, had found 0.64 mV. At reltol = 1e-5 the sweeps up and down and the bisection agree within one bisection step, and that sample ran in 37 s instead of 50 s. The bench now sets reltol = 1e-5. The same disagreement is still seen outside the specification's corners: at ff, 1.98 V, 85 C with res and cap high, two of 20 samples end 1.86 and 2.05 mV from threshold, while a fresh sweep at the same code puts the threshold between 0.55 and 1.05 mV, in both directions (the crossings note). Its cause is not found.
+3. The offset bench then failed one sample at ff_hot: after the search, the latch still decided 1 at 0.5 mV below the threshold that the bisection had found. The fault looked like the bench's numerics rather than the DAC. Each decision is a transient that starts from an operating point, and at the default reltol the decision depended on the analyses run before it: a sweep of the input from below and from above put the threshold at −0.2 mV, while the bisection, after the search's history, had found 0.64 mV. At reltol = 1e-5 the sweeps up and down and the bisection agree within one bisection step, and that sample ran in 37 s instead of 50 s. The bench now sets reltol = 1e-5. The same disagreement is still seen outside the specification's corners: at ff, 1.98 V, 85 C with res and cap high, two of 20 samples end 1.86 and 2.05 mV from threshold, while a fresh sweep at the same code puts the threshold between 0.55 and 1.05 mV, in both directions (the crossings note). Its cause is not found.
 
 ## Figures
 
