@@ -63,11 +63,4 @@ xrep1 c2 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.
 xrep2 c2 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xrep3 c2 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xrepn c2 vss vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-
-* wire estimates, c2's share half of c1's and ib's
-cw_ib ib vss 10f
-cw_c1 c1 vss 10f
-cw_c2 c2 vss 10f
-cw_c1out c1out vss 2f
-cw_c2out c2out vss 2f
 .ends

@@ -22,9 +22,4 @@ xmirror outp outn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.5
 * the always-on pass devices give the trim ports nets of their own
 xpassp outn vdd trimp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpassn outp vdd trimn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* wire loads, short local runs
-cw_cs cs vss 1f
-cw_outp outp vss 2f
-cw_outn outn vss 2f
 .ends

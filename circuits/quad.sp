@@ -7,9 +7,4 @@ xslice0 vbp vbpc vbpt p0 s0 c0 r0 cal d er ef trimp0 trimn0 cmp0 vdd vss slice
 xslice1 vbp vbpc vbpt p1 s1 c1 r1 cal d er ef trimp1 trimn1 cmp1 vdd vss slice
 xslice2 vbp vbpc vbpt p2 s2 c2 r2 cal d er ef trimp2 trimn2 cmp2 vdd vss slice
 xslice3 vbp vbpc vbpt p3 s3 c3 r3 cal d er ef trimp3 trimn3 cmp3 vdd vss slice
-
-* shared window and bias lines across the quad
-cw_d d vss 20f
-cw_er er vss 20f
-cw_ef ef vss 20f
 .ends

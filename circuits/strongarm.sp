@@ -29,9 +29,4 @@ xron on clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 * op and on rest low during reset, so a nor pair keeps the last decision
 xnorq on qb vss vss vdd vdd q sky130_fd_sc_hd__nor2_1
 xnorqb op q vss vss vdd vdd qb sky130_fd_sc_hd__nor2_1
-
-* wire loads
-cw_clkb clkb vss 2f
-cw_op op vss 1f
-cw_on on vss 1f
 .ends
