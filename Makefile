@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/discriminator.toml
 
-.PHONY: all tables stimulus rtl test deps pytest logic-test signoff clean
+.PHONY: all tables stimulus rtl layout test deps pytest logic-test signoff clean
 
 all: tables stimulus rtl
 
@@ -24,7 +24,7 @@ build/rtl/controller_cosim.vvp: rtl/controller.sv rtl/controller_cosim.sv
 test: pytest logic-test signoff
 
 deps:
-	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check pytest
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check pytest gdstk
 
 pytest: all deps
 	$(PYTHON) -m pytest -q tests
@@ -33,6 +33,11 @@ build/rtl/controller_cells.sp: rtl/controller.sv scripts/controller_cells.py
 	mkdir -p build/rtl
 	TMPDIR=/tmp $(PYTHON) scripts/controller_cells.py --output $@
 
+layout: deps build/layout/quad.gds
+
+build/layout/quad.gds: layout/quad.py
+	$(PYTHON) layout/quad.py --out build/layout
+
 logic-test: build/rtl/controller_tb.vvp
 	vvp -n build/rtl/controller_tb.vvp
 
@@ -40,7 +45,7 @@ build/rtl/controller_tb.vvp: rtl/controller.sv rtl/tb/controller_tb.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ rtl/controller.sv rtl/tb/controller_tb.sv
 
-signoff: all
+signoff: all layout
 	signoff run $(CONFIG)
 
 clean:

@@ -1,0 +1,491 @@
+import argparse
+import math
+import os
+from pathlib import Path
+
+import gdstk
+
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
+CELLS_GDS = KIT / "libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
+    "via1": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
+    "via3": (70, 44), "met4": (71, 20), "nsdm": (93, 44), "psdm": (94, 20),
+    "npc": (95, 20), "lvtn": (125, 44), "capm": (89, 44),
+}
+LABELS = {"met3": (70, 5), "met4": (71, 5)}
+
+# pin access points on each kit cell, all reached from below on met2
+CELL_PINS = {
+    "and2_1": (2.30, {"A": (0.30, 1.20), "B": (1.165, 1.20), "X": (2.09, 1.20)}),
+    "nor2_1": (1.38, {"A": (1.12, 1.20), "B": (0.26, 1.20), "Y": (0.69, 1.20)}),
+    "nor3_1": (1.84, {"A": (1.62, 0.80), "B": (0.785, 1.16), "C": (0.26, 1.16),
+                      "Y": (1.23, 1.30)}),
+    "buf_1": (1.38, {"A": (0.275, 1.17), "X": (1.205, 1.16)}),
+    "inv_2": (1.38, {"A": (0.27, 1.20), "Y": (0.73, 1.20)}),
+    "tapvpwrvgnd_1": (0.46, {}),
+}
+CELL_HEIGHT = 2.72
+
+TRACK_PITCH = 0.7
+RISER_PITCH = 0.8
+PIN_PITCH = 0.44
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+class Canvas:
+    def __init__(self, cell):
+        self.cell = cell
+
+    def rect(self, layer, x0, y0, x1, y1):
+        self.cell.add(gdstk.rectangle(
+            (snap(min(x0, x1)), snap(min(y0, y1))),
+            (snap(max(x0, x1)), snap(max(y0, y1))),
+            layer=LAYERS[layer][0], datatype=LAYERS[layer][1]))
+
+    def box(self, layer, x, y, width, height):
+        self.rect(layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+
+    def label(self, layer, text, x, y):
+        self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=LABELS[layer][0],
+                                  texttype=LABELS[layer][1]))
+
+    def pad(self, x, y):
+        # mcon and via1 stacked on li, landing for a met2 stub
+        self.box("mcon", x, y, 0.17, 0.17)
+        self.box("met1", x, y, 0.28, 0.32)
+        self.box("via1", x, y, 0.15, 0.15)
+        self.box("met2", x, y, 0.28, 0.32)
+
+    def via1_pad(self, x, y):
+        self.box("met1", x, y, 0.28, 0.32)
+        self.box("via1", x, y, 0.15, 0.15)
+        self.box("met2", x, y, 0.28, 0.32)
+
+    def via2_pad(self, x, y):
+        self.box("met2", x, y, 0.28, 0.37)
+        self.box("via2", x, y, 0.2, 0.2)
+        self.box("met3", x, y, 0.34, 0.34)
+
+    def via3_pad(self, x, y):
+        self.box("met3", x, y, 0.38, 0.34)
+        self.box("via3", x, y, 0.2, 0.2)
+        self.box("met4", x, y, 0.4, 0.4)
+
+
+class Pin:
+    def __init__(self, net, x, y, layer="met2"):
+        self.net, self.x, self.y, self.layer = net, snap(x), snap(y), layer
+
+
+class MosRow:
+    """Single-finger devices in one row, sources left, drains right, gate contacts on top."""
+
+    JOG = 0.25
+
+    def __init__(self, kind, bulk):
+        self.kind, self.bulk = kind, bulk
+        self.devices = []
+
+    def mos(self, drain, gates, source, w, lengths, lvt=False):
+        if isinstance(gates, str):
+            gates, lengths = [gates], [lengths]
+        self.devices.append((drain, gates, source, w, lengths, lvt))
+
+    def draw(self, canvas, x0, y0):
+        c = canvas
+        wmax = max(d[3] for d in self.devices)
+        gate_y = y0 + wmax + 0.33
+        tap_y = y0 + wmax + 0.95
+        pins = []
+        lvt_spans = []
+        cursor = x0 + 0.5
+        xmin = xmax = None
+        for drain, gates, source, w, lengths, lvt in self.devices:
+            sx = cursor + self.JOG
+            left = sx - 0.15
+            x = left + 0.29
+            gate_spans = []
+            for length in lengths:
+                gate_spans.append((x, x + length))
+                x += length + 0.30
+            right = gate_spans[-1][1] + 0.29
+            dx = right - 0.15
+            c.rect("diff", left, y0, right, y0 + w)
+            for (gl, gr), net in zip(gate_spans, gates):
+                gc = (gl + gr) / 2
+                c.rect("poly", gl, y0 - 0.13, gr, gate_y)
+                c.box("poly", gc, gate_y, max(0.33, gr - gl), 0.27)
+                c.box("licon", gc, gate_y, 0.17, 0.17)
+                c.box("li", gc, gate_y, 0.33, 0.17)
+                c.pad(gc, gate_y)
+                pins.append(Pin(net, gc, gate_y))
+            count = int((w - 0.08 - 0.17) / 0.34 + 1e-6) + 1
+            first = y0 + w / 2 - (count - 1) * 0.17
+            for cx, net, side in ((sx, source, -1), (dx, drain, 1)):
+                for i in range(count):
+                    c.box("licon", cx, first + i * 0.34, 0.17, 0.17)
+                c.rect("li", cx - 0.085, first - 0.175, cx + 0.085, first + (count - 1) * 0.34 + 0.175)
+                c.box("mcon", cx, first, 0.17, 0.17)
+                px = cx + side * self.JOG
+                c.rect("met1", cx - side * 0.115, first - 0.16, px + side * 0.14, first + 0.16)
+                c.box("via1", px, first, 0.15, 0.15)
+                c.box("met2", px, first, 0.28, 0.32)
+                pins.append(Pin(net, px, first))
+            if lvt:
+                span = (left - 0.18, right + 0.18, y0 + w + 0.18)
+                if lvt_spans and lvt_spans[-1][1] > span[0] - 0.5:
+                    prior = lvt_spans.pop()
+                    span = (prior[0], span[1], max(prior[2], span[2]))
+                lvt_spans.append(span)
+            xmin = left if xmin is None else xmin
+            xmax = right
+            cursor = dx + self.JOG + 0.45
+        for a, b, top in lvt_spans:
+            c.rect("lvtn", a, y0 - 0.18, b, top)
+        c.rect("npc", xmin, gate_y - 0.185, xmax, gate_y + 0.185)
+        implant, tap_implant = ("nsdm", "psdm") if self.kind == "n" else ("psdm", "nsdm")
+        c.rect(implant, xmin - 0.125, y0 - 0.125, xmax + 0.125, y0 + wmax + 0.125)
+
+        # tap strip with its rail and a pin at the left end
+        ta, tb = xmin - 0.3, xmax + 0.3
+        c.rect("tap", ta, tap_y - 0.205, tb, tap_y + 0.205)
+        c.rect(tap_implant, ta - 0.125, tap_y - 0.33, tb + 0.125, tap_y + 0.33)
+        n = int((tb - ta - 0.4) / 0.51)
+        for i in range(n + 1):
+            c.box("licon", ta + 0.235 + i * 0.51, tap_y, 0.17, 0.17)
+            c.box("mcon", ta + 0.235 + i * 0.51, tap_y, 0.17, 0.17)
+        c.rect("li", ta + 0.07, tap_y - 0.085, ta + 0.4 + n * 0.51, tap_y + 0.085)
+        rail_x = x0 + 0.5 - 0.45
+        c.rect("met1", rail_x - 0.14, tap_y - 0.16, tb, tap_y + 0.16)
+        c.via1_pad(rail_x, tap_y)
+        pins.append(Pin(self.bulk, rail_x, tap_y))
+        top = tap_y + 0.205 + 0.18
+        if self.kind == "p":
+            c.rect("nwell", ta - 0.18, y0 - 0.18, tb + 0.18, top)
+        return pins, xmax + 0.5, top
+
+
+class CellRow:
+    """Kit cells abutted on shared rails, rail pins at the left end."""
+
+    def __init__(self, kit):
+        self.kit = kit
+        self.cells = []
+
+    def place(self, name, **nets):
+        self.cells.append((name, nets))
+
+    def draw(self, canvas, x0, y0):
+        c = canvas
+        pins = [Pin("vdd", x0 + 0.3, y0 + CELL_HEIGHT), Pin("vss", x0 + 0.8, y0)]
+        for pin in pins:
+            c.via1_pad(pin.x, pin.y)
+        x = x0 + 1.38
+        c.rect("met1", x0, y0 - 0.24, x, y0 + 0.24)
+        c.rect("met1", x0, y0 + CELL_HEIGHT - 0.24, x, y0 + CELL_HEIGHT + 0.24)
+        for name, nets in self.cells:
+            width, access = CELL_PINS[name]
+            c.cell.add(gdstk.Reference(self.kit[name], (snap(x), snap(y0))))
+            for pin, net in nets.items():
+                px, py = access[pin]
+                c.pad(x + px, y0 + py)
+                pins.append(Pin(net, x + px, y0 + py))
+            x += width
+        return pins, x, y0 + CELL_HEIGHT + 0.24
+
+
+class CapRow:
+    """MIM units on one bottom plate, top plates leaving downwards on met4."""
+
+    SIDE = 15.4
+    GAP = 1.2
+
+    def __init__(self, plate, units):
+        self.plate, self.units = plate, units
+
+    def draw(self, canvas, x0, y0):
+        c = canvas
+        pins = []
+        left = x0 + 2.5
+        pitch = self.SIDE + self.GAP
+        right = left + len(self.units) * pitch - self.GAP
+        c.rect("met3", x0, y0 - 0.2, right + 0.2, y0 + self.SIDE + 0.2)
+
+        # bottom plate contact beside the first unit
+        for i in range(2):
+            for j in range(2):
+                c.box("via3", x0 + 0.5 + i * 0.4, y0 + 0.5 + j * 0.4, 0.2, 0.2)
+        c.rect("met4", x0 + 0.2, y0 + 0.2, x0 + 1.2, y0 + 1.2)
+        pins.append(Pin(self.plate, x0 + 0.7, y0 + 0.2, "met4"))
+        for k, net in enumerate(self.units):
+            a = left + k * pitch
+            c.rect("capm", a, y0, a + self.SIDE, y0 + self.SIDE)
+            c.rect("met4", a + 0.195, y0 + 0.195, a + self.SIDE - 0.195, y0 + self.SIDE - 0.195)
+            count = int((self.SIDE - 0.39 - 0.18 - 0.2) / 1.0) + 1
+            start = a + self.SIDE / 2 - (count - 1) * 0.5
+            for i in range(count):
+                for j in range(count):
+                    c.box("via3", start + i, y0 + self.SIDE / 2 - (count - 1) * 0.5 + j, 0.2, 0.2)
+            cx = a + self.SIDE / 2
+            c.rect("met4", cx - 0.5, y0 + 0.195, cx + 0.5, y0 - 0.5)
+            pins.append(Pin(net, cx, y0 - 0.3, "met4"))
+        return pins, right + 0.2, y0 + self.SIDE + 0.2
+
+
+def build_slice(kit):
+    branch = MosRow("p", "vdd")
+    for _ in range(6):
+        branch.mos("ib", ["vbp", "vbpc"], "vdd", 1.5, [2.0, 0.5])
+    for _ in range(3):
+        branch.mos("c2", "vdd", "vdd", 1.5, 0.5)
+
+    caps = CapRow("vss", ["vss", "c1", "c2", "c1", "vss"])
+
+    switches = MosRow("n", "vss")
+    for d, g, s, w in (
+            ("ib", "s1", "c1", 0.84), ("ib", "s2", "c2", 0.42), ("ib", "s0", "vss", 0.42),
+            ("c1", "clear", "vss", 0.84), ("c2", "clear", "vss", 0.42),
+            ("c1", "cal", "c2", 0.42), ("c1", "vss", "vss", 0.42),
+            ("c1", "connect", "c1out", 0.42), ("c1", "connect", "c1out", 0.42),
+            ("c2", "connect", "c2out", 0.42),
+            ("c1out", "park", "middle", 0.42), ("c1out", "park", "middle", 0.42),
+            ("c2out", "park", "middle", 0.42), ("c2", "vss", "vss", 0.84)):
+        switches.mos(d, g, s, w, 0.15)
+
+    logic = CellRow(kit)
+    logic.place("tapvpwrvgnd_1")
+    logic.place("and2_1", A="er", B="p", X="erp")
+    logic.place("and2_1", A="er", B="s", X="ers")
+    logic.place("nor3_1", A="ers", B="r", C="s1b", Y="s1")
+    logic.place("nor2_1", A="erp", B="s1", Y="s1b")
+    logic.place("and2_1", A="ers", B="s1b", X="set2")
+    logic.place("tapvpwrvgnd_1")
+    logic.place("nor3_1", A="ef", B="r", C="s2b", Y="s2")
+    logic.place("nor2_1", A="set2", B="s2", Y="s2b")
+    logic.place("nor3_1", A="s1", B="s2", C="ers", Y="s0")
+    logic.place("and2_1", A="r", B="park", X="clear")
+    logic.place("buf_1", A="c", X="connect")
+    logic.place("tapvpwrvgnd_1")
+    logic.place("nor2_1", A="c", B="connect", Y="park")
+    logic.place("and2_1", A="c", B="d", X="clk")
+    logic.place("inv_2", A="clk", Y="clkb")
+    logic.place("nor2_1", A="on", B="cmpb", Y="cmp")
+    logic.place("nor2_1", A="op", B="cmp", Y="cmpb")
+    logic.place("tapvpwrvgnd_1")
+
+    # preamp tails and the latch's pmos share the vdd well
+    upper = MosRow("p", "vdd")
+    upper.mos("cs", "vbpt", "vdd", 2.0, 1.0)
+    upper.mos("cs", "vbpt", "vdd", 2.0, 1.0)
+    upper.mos("tail", "clkb", "vdd", 4.0, 0.15)
+    for d, g in (("dn", "outp"), ("dp", "outn"), ("dn", "outp"), ("dp", "outn")):
+        upper.mos(d, g, "tail", 0.5, 0.35, lvt=True)
+    upper.mos("op", "on", "dp", 1.0, 0.15)
+    upper.mos("on", "op", "dn", 1.0, 0.15)
+
+    # input pair in its own well on cs, ABBA
+    pair = MosRow("p", "cs")
+    for d, g in (("outn", "c2out"), ("outp", "c1out"), ("outp", "c1out"), ("outn", "c2out")):
+        pair.mos(d, g, "cs", 2.0, 0.7, lvt=True)
+
+    lower = MosRow("n", "vss")
+    for d, g in (("outn", "outn"), ("outp", "outn"), ("outp", "outn"), ("outn", "outn")):
+        lower.mos(d, g, "vss", 2.0, 2.0)
+    lower.mos("outn", "vdd", "trimp", 0.42, 0.15)
+    lower.mos("outp", "vdd", "trimn", 0.42, 0.15)
+    for d, g in (("op", "on"), ("on", "op")):
+        lower.mos(d, g, "vss", 0.5, 0.15)
+    for d in ("dp", "dn", "op", "on"):
+        lower.mos(d, "clkb", "vss", 0.42, 0.15)
+
+    return [[branch], [caps], [switches], [logic], [upper, pair], [lower]]
+
+
+TOP_PORTS = ["vdd", "vss", "vbp", "vbpc", "vbpt", "p", "s", "c", "r", "cal", "d", "er", "ef"]
+BOTTOM_PORTS = ["trimp", "trimn", "cmp"]
+
+
+def draw_slice(lib, kit, spine_slots=40):
+    cell = lib.new_cell("slice_core")
+    c = Canvas(cell)
+    bands = build_slice(kit)
+    x_rows = spine_slots * RISER_PITCH + 1.0
+    y = -1.0
+    channels = []
+    width = x_rows
+    for band in bands:
+        # draw each band at a trial origin, then move it under the previous channel
+        trial = lib.new_cell("trial")
+        tc = Canvas(trial)
+        x = x_rows
+        band_pins = []
+        top = -math.inf
+        for row in band:
+            pins, x, row_top = row.draw(tc, x, 0.0)
+            band_pins += pins
+            top = max(top, row_top)
+            x += 1.5
+        width = max(width, x)
+        bottom = min(p.bounding_box()[0][1] for p in trial.polygons)
+        shift = y - top
+        for polygon in trial.polygons:
+            polygon.translate(0, shift)
+            cell.add(polygon)
+        for reference in trial.references:
+            reference.origin = (reference.origin[0], snap(reference.origin[1] + shift))
+            cell.add(reference)
+        lib.remove(trial)
+        for pin in band_pins:
+            pin.y = snap(pin.y + shift)
+        nets = []
+        for pin in sorted(band_pins, key=lambda p: p.x):
+            if pin.net not in nets:
+                nets.append(pin.net)
+        gap = 2.0 if any(isinstance(r, CapRow) for r in band) else 0.8
+        first = snap(bottom + shift - gap)
+        tracks = {net: snap(first - i * TRACK_PITCH) for i, net in enumerate(nets)}
+        channels.append((band_pins, tracks))
+        y = first - (len(nets) - 1) * TRACK_PITCH - (2.0 if band is bands[0] else 0.8)
+    bottom_edge = snap(y - 0.5)
+
+    # risers for nets in more than one channel and for ports
+    spans = {}
+    for _, tracks in channels:
+        for net, ty in tracks.items():
+            lo, hi = spans.get(net, (ty, ty))
+            spans[net] = (min(lo, ty), max(hi, ty))
+    risers = {}
+    for net, (lo, hi) in spans.items():
+        top_end = 0.0 if net in TOP_PORTS else hi
+        bottom_end = bottom_edge if net in BOTTOM_PORTS else lo
+        if top_end == bottom_end:
+            continue
+        slot = len(risers)
+        assert slot < spine_slots, "spine too narrow"
+        rx = snap(0.5 + slot * RISER_PITCH)
+        risers[net] = rx
+        c.rect("met4", rx - 0.2, bottom_end, rx + 0.2, top_end)
+
+    for pins, tracks in channels:
+        extent = {}
+        for pin in pins:
+            ty = tracks[pin.net]
+            if pin.layer == "met2":
+                c.rect("met2", pin.x - 0.08, ty, pin.x + 0.08, pin.y)
+                c.via2_pad(pin.x, ty)
+            else:
+                c.rect("met4", pin.x - 0.5, ty, pin.x + 0.5, pin.y)
+                c.via3_pad(pin.x, ty)
+            lo, hi = extent.get(pin.net, (pin.x, pin.x))
+            extent[pin.net] = (min(lo, pin.x), max(hi, pin.x))
+        for net, ty in tracks.items():
+            lo, hi = extent[net]
+            if net in risers:
+                c.via3_pad(risers[net], ty)
+                lo, hi = min(lo, risers[net]), max(hi, risers[net])
+            c.rect("met3", lo - 0.19, ty - 0.17, hi + 0.19, ty + 0.17)
+        check_pins(pins)
+    return cell, risers, snap(width), bottom_edge
+
+
+def check_pins(pins):
+    stubs = [p for p in pins if p.layer == "met2"]
+    for i, a in enumerate(stubs):
+        for b in stubs[i + 1:]:
+            dx, dy = abs(a.x - b.x), abs(a.y - b.y)
+            if dx < PIN_PITCH - 0.011 and not (dx >= 0.36 and dy >= 0.46):
+                raise SystemExit(f"pins too close: {a.net} {b.net} at {a.x},{a.y} {b.x},{b.y}")
+
+
+def load_kit(lib):
+    raw = gdstk.read_rawcells(str(CELLS_GDS))
+    kit = {}
+    for name in CELL_PINS:
+        full = "sky130_fd_sc_hd__" + name
+        kit[name] = raw[full]
+        for dependency in raw[full].dependencies(True):
+            if dependency not in lib.cells:
+                lib.add(dependency)
+        if raw[full] not in lib.cells:
+            lib.add(raw[full])
+    return kit
+
+
+def write_slice(out):
+    lib = gdstk.Library(unit=1e-6, precision=1e-9)
+    kit = load_kit(lib)
+    core, risers, width, bottom = draw_slice(lib, kit)
+    top = lib.new_cell("slice")
+    top.add(gdstk.Reference(core))
+    c = Canvas(top)
+    for net in TOP_PORTS:
+        c.box("met4", risers[net], -0.2, 0.4, 0.4)
+        c.label("met4", net, risers[net], -0.2)
+    for net in BOTTOM_PORTS:
+        c.box("met4", risers[net], bottom + 0.2, 0.4, 0.4)
+        c.label("met4", net, risers[net], bottom + 0.2)
+    lib.write_gds(str(out))
+
+
+def write_quad(out):
+    lib = gdstk.Library(unit=1e-6, precision=1e-9)
+    kit = load_kit(lib)
+    core, risers, width, bottom = draw_slice(lib, kit)
+    top = lib.new_cell("quad")
+    c = Canvas(top)
+    pitch = width + 2.0
+    columns = []
+    for k in range(4):
+        if k % 2:
+            origin = (snap(k * pitch + width), 0)
+            top.add(gdstk.Reference(core, origin, rotation=math.pi, x_reflection=True))
+            columns.append(lambda x, o=origin[0]: snap(o - x))
+        else:
+            top.add(gdstk.Reference(core, (snap(k * pitch), 0)))
+            columns.append(lambda x, o=k * pitch: snap(o + x))
+
+    # lines across the columns, one per port net
+    lines = []
+    for net in TOP_PORTS:
+        if net in ("p", "s", "c", "r"):
+            lines += [(f"{net}{k}", net, [k]) for k in range(4)]
+        else:
+            lines.append((net, net, range(4)))
+    for i, (name, net, slices) in enumerate(lines):
+        ly = snap(1.0 + i * TRACK_PITCH)
+        xs = []
+        for k in slices:
+            rx = columns[k](risers[net])
+            c.rect("met4", rx - 0.2, 0.0, rx + 0.2, ly + 0.2)
+            c.via3_pad(rx, ly)
+            xs.append(rx)
+        c.rect("met3", -1.0, ly - 0.17, max(xs) + 0.19, ly + 0.17)
+        c.label("met3", name, -0.8, ly)
+    for k in range(4):
+        for net in BOTTOM_PORTS:
+            rx = columns[k](risers[net])
+            c.box("met4", rx, bottom + 0.2, 0.4, 0.4)
+            c.label("met4", f"{net}{k}", rx, bottom + 0.2)
+    lib.write_gds(str(out))
+    (xa, ya), (xb, yb) = top.bounding_box()
+    print(f"quad {xb - xa:.1f} x {yb - ya:.1f} um, {(xb - xa) * (yb - ya):.0f} um2")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--out", default="build/layout")
+    args = parser.parse_args()
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    write_slice(out / "slice.gds")
+    write_quad(out / "quad.gds")
+
+
+if __name__ == "__main__":
+    main()
