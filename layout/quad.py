@@ -33,6 +33,9 @@ TRACK_PITCH = 0.7
 RISER_PITCH = 0.8
 PIN_PITCH = 0.44
 
+# c2's share of the branch node's wire, run on past the replica drains
+REPLICA = 46.0
+
 
 def snap(value):
     return round(value / 0.005) * 0.005
@@ -205,9 +208,10 @@ class CapRow:
 
     SIDE = 15.4
     GAP = 1.2
+    STRAP = 0.6
 
-    def __init__(self, plate, units):
-        self.plate, self.units = plate, units
+    def __init__(self, plate, units, up=()):
+        self.plate, self.units, self.up = plate, units, up
 
     def draw(self, canvas, x0, y0):
         c = canvas
@@ -215,7 +219,8 @@ class CapRow:
         left = x0 + 2.5
         pitch = self.SIDE + self.GAP
         right = left + len(self.units) * pitch - self.GAP
-        c.rect("met3", x0, y0 - 0.2, right + 0.2, y0 + self.SIDE + 0.2)
+        top = y0 + self.SIDE
+        c.rect("met3", x0, y0 - 0.2, right + 0.2, top + 0.2)
 
         # bottom plate contact beside the first unit
         for i in range(2):
@@ -225,17 +230,30 @@ class CapRow:
         pins.append(Pin(self.plate, x0 + 0.7, y0 + 0.2, "met4"))
         for k, net in enumerate(self.units):
             a = left + k * pitch
-            c.rect("capm", a, y0, a + self.SIDE, y0 + self.SIDE)
-            c.rect("met4", a + 0.195, y0 + 0.195, a + self.SIDE - 0.195, y0 + self.SIDE - 0.195)
+            c.rect("capm", a, y0, a + self.SIDE, top)
+            c.rect("met4", a + 0.195, y0 + 0.195, a + self.SIDE - 0.195, top - 0.195)
             count = int((self.SIDE - 0.39 - 0.18 - 0.2) / 1.0) + 1
             start = a + self.SIDE / 2 - (count - 1) * 0.5
             for i in range(count):
                 for j in range(count):
                     c.box("via3", start + i, y0 + self.SIDE / 2 - (count - 1) * 0.5 + j, 0.2, 0.2)
             cx = a + self.SIDE / 2
-            c.rect("met4", cx - 0.5, y0 + 0.195, cx + 0.5, y0 - 0.5)
+            c.rect("met4", cx - self.STRAP / 2, y0 + 0.195, cx + self.STRAP / 2, y0 - 0.5)
             pins.append(Pin(net, cx, y0 - 0.3, "met4"))
-        return pins, right + 0.2, y0 + self.SIDE + 0.2
+            if net in self.up:
+                c.rect("met4", cx - self.STRAP / 2, top - 0.195, cx + self.STRAP / 2, top + 0.5)
+                pin = Pin(net, cx, top + 0.3, "met4")
+                pin.up = True
+                pins.append(pin)
+        return pins, right + 0.2, top + 0.2
+
+
+class Band:
+    """Rows side by side above one channel, which has one met3 track per net."""
+
+    def __init__(self, rows, x=0.0, order=(), defer=False, extend=None):
+        self.rows, self.x, self.order, self.defer = rows, x, list(order), defer
+        self.extend = extend or {}
 
 
 def build_slice(kit):
@@ -245,88 +263,114 @@ def build_slice(kit):
     for _ in range(3):
         branch.mos("c2", "vdd", "vdd", 1.5, 0.5)
 
-    caps = CapRow("vss", ["vss", "c1", "c2", "c1", "vss"])
+    # c2 also reaches up to the replica drains in the branch row
+    caps = CapRow("vss", ["vss", "c1", "c2", "c1", "vss"], up=("c2",))
 
     switches = MosRow("n", "vss")
     for d, g, s, w in (
-            ("ib", "s1", "c1", 0.84), ("ib", "s2", "c2", 0.42), ("ib", "s0", "vss", 0.42),
-            ("c1", "clear", "vss", 0.84), ("c2", "clear", "vss", 0.42),
-            ("c1", "cal", "c2", 0.42), ("c1", "vss", "vss", 0.42),
+            ("ib", "s0", "vss", 0.42), ("ib", "s1", "c1", 0.84), ("ib", "s2", "c2", 0.42),
+            ("c1", "cal", "c2", 0.42), ("c1", "clear", "vss", 0.84), ("c1", "vss", "vss", 0.42),
             ("c1", "connect", "c1out", 0.42), ("c1", "connect", "c1out", 0.42),
-            ("c2", "connect", "c2out", 0.42),
             ("c1out", "park", "middle", 0.42), ("c1out", "park", "middle", 0.42),
-            ("c2out", "park", "middle", 0.42), ("c2", "vss", "vss", 0.84)):
+            ("c2out", "park", "middle", 0.42), ("c2", "connect", "c2out", 0.42),
+            ("c2", "clear", "vss", 0.42), ("c2", "vss", "vss", 0.84)):
         switches.mos(d, g, s, w, 0.15)
 
-    logic = CellRow(kit)
-    logic.place("tapvpwrvgnd_1")
-    logic.place("and2_1", A="er", B="p", X="erp")
-    logic.place("and2_1", A="er", B="s", X="ers")
-    logic.place("nor3_1", A="ers", B="r", C="s1b", Y="s1")
-    logic.place("nor2_1", A="erp", B="s1", Y="s1b")
-    logic.place("and2_1", A="ers", B="s1b", X="set2")
-    logic.place("tapvpwrvgnd_1")
-    logic.place("nor3_1", A="ef", B="r", C="s2b", Y="s2")
-    logic.place("nor2_1", A="set2", B="s2", Y="s2b")
-    logic.place("nor3_1", A="s1", B="s2", C="ers", Y="s0")
-    logic.place("and2_1", A="r", B="park", X="clear")
-    logic.place("buf_1", A="c", X="connect")
-    logic.place("tapvpwrvgnd_1")
-    logic.place("nor2_1", A="c", B="connect", Y="park")
-    logic.place("and2_1", A="c", B="d", X="clk")
-    logic.place("inv_2", A="clk", Y="clkb")
-    logic.place("nor2_1", A="on", B="cmpb", Y="cmp")
-    logic.place("nor2_1", A="op", B="cmp", Y="cmpb")
-    logic.place("tapvpwrvgnd_1")
+    window = CellRow(kit)
+    window.place("tapvpwrvgnd_1")
+    window.place("and2_1", A="er", B="p", X="erp")
+    window.place("and2_1", A="er", B="s", X="ers")
+    window.place("nor3_1", A="ers", B="r", C="s1b", Y="s1")
+    window.place("nor2_1", A="erp", B="s1", Y="s1b")
+    window.place("and2_1", A="ers", B="s1b", X="set2")
+    window.place("tapvpwrvgnd_1")
+    window.place("nor3_1", A="ef", B="r", C="s2b", Y="s2")
+    window.place("nor2_1", A="set2", B="s2", Y="s2b")
+    window.place("nor3_1", A="s1", B="s2", C="ers", Y="s0")
+    window.place("and2_1", A="r", B="park", X="clear")
+    window.place("buf_1", A="c", X="connect")
+    window.place("nor2_1", A="c", B="connect", Y="park")
+    window.place("tapvpwrvgnd_1")
 
-    # preamp tails and the latch's pmos share the vdd well
-    upper = MosRow("p", "vdd")
-    upper.mos("cs", "vbpt", "vdd", 2.0, 1.0)
-    upper.mos("cs", "vbpt", "vdd", 2.0, 1.0)
-    upper.mos("tail", "clkb", "vdd", 4.0, 0.15)
-    for d, g in (("dn", "outp"), ("dp", "outn"), ("dn", "outp"), ("dp", "outn")):
-        upper.mos(d, g, "tail", 0.5, 0.35, lvt=True)
-    upper.mos("op", "on", "dp", 1.0, 0.15)
-    upper.mos("on", "op", "dn", 1.0, 0.15)
+    tails = MosRow("p", "vdd")
+    tails.mos("cs", "vbpt", "vdd", 2.0, 1.0)
+    tails.mos("cs", "vbpt", "vdd", 2.0, 1.0)
 
-    # input pair in its own well on cs, ABBA
+    # input pair in its own well on cs, ABBA between dummies
     pair = MosRow("p", "cs")
+    pair.mos("cs", "cs", "cs", 2.0, 0.7, lvt=True)
     for d, g in (("outn", "c2out"), ("outp", "c1out"), ("outp", "c1out"), ("outn", "c2out")):
         pair.mos(d, g, "cs", 2.0, 0.7, lvt=True)
+    pair.mos("cs", "cs", "cs", 2.0, 0.7, lvt=True)
 
-    lower = MosRow("n", "vss")
-    for d, g in (("outn", "outn"), ("outp", "outn"), ("outp", "outn"), ("outn", "outn")):
-        lower.mos(d, g, "vss", 2.0, 2.0)
-    lower.mos("outn", "vdd", "trimp", 0.42, 0.15)
-    lower.mos("outp", "vdd", "trimn", 0.42, 0.15)
+    load = MosRow("n", "vss")
+    load.mos("vss", "vss", "vss", 2.0, 2.0)
+    for d in ("outn", "outp", "outp", "outn"):
+        load.mos(d, "outn", "vss", 2.0, 2.0)
+    load.mos("vss", "vss", "vss", 2.0, 2.0)
+    load.mos("outn", "vdd", "trimp", 0.42, 0.15)
+    load.mos("outp", "vdd", "trimn", 0.42, 0.15)
+
+    latch_p = MosRow("p", "vdd")
+    latch_p.mos("tail", "clkb", "vdd", 4.0, 0.15)
+    for d, g in (("dn", "outp"), ("dp", "outn"), ("dn", "outp"), ("dp", "outn")):
+        latch_p.mos(d, g, "tail", 0.5, 0.35, lvt=True)
+    latch_p.mos("op", "on", "dp", 1.0, 0.15)
+    latch_p.mos("on", "op", "dn", 1.0, 0.15)
+
+    latch_n = MosRow("n", "vss")
     for d, g in (("op", "on"), ("on", "op")):
-        lower.mos(d, g, "vss", 0.5, 0.15)
+        latch_n.mos(d, g, "vss", 0.5, 0.15)
     for d in ("dp", "dn", "op", "on"):
-        lower.mos(d, "clkb", "vss", 0.42, 0.15)
+        latch_n.mos(d, "clkb", "vss", 0.42, 0.15)
 
-    return [[branch], [caps], [switches], [logic], [upper, pair], [lower]]
+    hold = CellRow(kit)
+    hold.place("tapvpwrvgnd_1")
+    hold.place("and2_1", A="c", B="d", X="clk")
+    hold.place("inv_2", A="clk", Y="clkb")
+    hold.place("nor2_1", A="on", B="cmpb", Y="cmp")
+    hold.place("nor2_1", A="op", B="cmp", Y="cmpb")
+    hold.place("tapvpwrvgnd_1")
+
+    # c1, c2 and ib kept apart by grounded tracks
+    return [
+        Band([branch], order=["vbp", "vbpc", "vdd", "ib", "vdd~1", "c2"],
+             extend={"c2": REPLICA}),
+        Band([caps], defer=True),
+        Band([switches], x=30.0,
+             order=["vss", "c2", "vss~1", "c1", "vss~2", "ib", "vss~3"]),
+        Band([window]),
+        Band([tails, pair]),
+        Band([load]),
+        Band([latch_p]),
+        Band([latch_n]),
+        Band([hold]),
+    ]
 
 
 TOP_PORTS = ["vdd", "vss", "vbp", "vbpc", "vbpt", "p", "s", "c", "r", "cal", "d", "er", "ef"]
 BOTTOM_PORTS = ["trimp", "trimn", "cmp"]
+PLATE_NETS = ["c1", "c2"]
+RIGHT_RISERS = ["vdd", "vss", "ib"]
 
 
-def draw_slice(lib, kit, spine_slots=40):
+def draw_slice(lib, kit, spine_slots=19):
     cell = lib.new_cell("slice_core")
     c = Canvas(cell)
     bands = build_slice(kit)
     x_rows = spine_slots * RISER_PITCH + 1.0
     y = -1.0
     channels = []
+    carried = []
     width = x_rows
     for band in bands:
         # draw each band at a trial origin, then move it under the previous channel
         trial = lib.new_cell("trial")
         tc = Canvas(trial)
-        x = x_rows
+        x = x_rows + band.x
         band_pins = []
         top = -math.inf
-        for row in band:
+        for row in band.rows:
             pins, x, row_top = row.draw(tc, x, 0.0)
             band_pins += pins
             top = max(top, row_top)
@@ -343,36 +387,55 @@ def draw_slice(lib, kit, spine_slots=40):
         lib.remove(trial)
         for pin in band_pins:
             pin.y = snap(pin.y + shift)
-        nets = []
+        for pin in band_pins:
+            if getattr(pin, "up", False):
+                channels[-1][0].append(pin)
+        band_pins = [p for p in band_pins if not getattr(p, "up", False)]
+        if band.defer:
+            carried += band_pins
+            y = bottom + shift - 2.0
+            continue
+        band_pins = carried + band_pins
+        carried = []
+        keys = list(band.order)
         for pin in sorted(band_pins, key=lambda p: p.x):
-            if pin.net not in nets:
-                nets.append(pin.net)
-        gap = 2.0 if any(isinstance(r, CapRow) for r in band) else 0.8
-        first = snap(bottom + shift - gap)
-        tracks = {net: snap(first - i * TRACK_PITCH) for i, net in enumerate(nets)}
-        channels.append((band_pins, tracks))
-        y = first - (len(nets) - 1) * TRACK_PITCH - (2.0 if band is bands[0] else 0.8)
+            if pin.net not in keys:
+                keys.append(pin.net)
+        first = snap(bottom + shift - 0.8)
+        tracks = {key: snap(first - i * TRACK_PITCH) for i, key in enumerate(keys)}
+        channels.append((band_pins, tracks, band.order, band.extend))
+        y = first - (len(keys) - 1) * TRACK_PITCH - (2.0 if band is bands[0] else 0.8)
     bottom_edge = snap(y - 0.5)
 
     # risers for nets in more than one channel and for ports
     spans = {}
-    for _, tracks in channels:
-        for net, ty in tracks.items():
+    for _, tracks, _, _ in channels:
+        for key, ty in tracks.items():
+            net = key.split("~")[0]
             lo, hi = spans.get(net, (ty, ty))
             spans[net] = (min(lo, ty), max(hi, ty))
+    # risers that do not overlap in height share a slot
     risers = {}
+    reach = []
     for net, (lo, hi) in spans.items():
         top_end = 0.0 if net in TOP_PORTS else hi
         bottom_end = bottom_edge if net in BOTTOM_PORTS else lo
-        if top_end == bottom_end:
+        if top_end == bottom_end or net in PLATE_NETS:
             continue
-        slot = len(risers)
-        assert slot < spine_slots, "spine too narrow"
-        rx = snap(0.5 + slot * RISER_PITCH)
+        if net in RIGHT_RISERS:
+            index = spine_slots - len(RIGHT_RISERS) + RIGHT_RISERS.index(net)
+        else:
+            free = [i for i, last in enumerate(reach) if last > top_end + 1.0]
+            index = free[0] if free else len(reach)
+            if not free:
+                reach.append(0.0)
+            reach[index] = bottom_end
+        assert len(reach) <= spine_slots - len(RIGHT_RISERS), "spine too narrow"
+        rx = snap(0.5 + index * RISER_PITCH)
         risers[net] = rx
         c.rect("met4", rx - 0.2, bottom_end, rx + 0.2, top_end)
 
-    for pins, tracks in channels:
+    for pins, tracks, order, extend in channels:
         extent = {}
         for pin in pins:
             ty = tracks[pin.net]
@@ -380,17 +443,27 @@ def draw_slice(lib, kit, spine_slots=40):
                 c.rect("met2", pin.x - 0.08, ty, pin.x + 0.08, pin.y)
                 c.via2_pad(pin.x, ty)
             else:
-                c.rect("met4", pin.x - 0.5, ty, pin.x + 0.5, pin.y)
+                half = CapRow.STRAP / 2
+                end = ty - 0.2 if ty < pin.y else ty + 0.2
+                c.rect("met4", pin.x - half, end, pin.x + half, pin.y)
                 c.via3_pad(pin.x, ty)
             lo, hi = extent.get(pin.net, (pin.x, pin.x))
             extent[pin.net] = (min(lo, pin.x), max(hi, pin.x))
-        for net, ty in tracks.items():
-            lo, hi = extent[net]
+        for net, length in extend.items():
+            extent[net] = (extent[net][0], extent[net][1] + length)
+        guarded = [extent[k] for k in order if k in extent]
+        for key, ty in tracks.items():
+            net = key.split("~")[0]
+            if key in extent:
+                lo, hi = extent[key]
+            else:
+                lo, hi = min(g[0] for g in guarded), max(g[1] for g in guarded)
             if net in risers:
                 c.via3_pad(risers[net], ty)
                 lo, hi = min(lo, risers[net]), max(hi, risers[net])
             c.rect("met3", lo - 0.19, ty - 0.17, hi + 0.19, ty + 0.17)
         check_pins(pins)
+    width = max(width, cell.bounding_box()[1][0] + 0.5)
     return cell, risers, snap(width), bottom_edge
 
 
