@@ -86,9 +86,8 @@ class Pin:
         self.net, self.x, self.y, self.layer = net, snap(x), snap(y), layer
 
 
+# single-finger devices, sources left, drains right, gate contacts on top
 class MosRow:
-    """Single-finger devices in one row, sources left, drains right, gate contacts on top."""
-
     JOG = 0.25
 
     def __init__(self, kind, bulk):
@@ -174,9 +173,8 @@ class MosRow:
         return pins, xmax + 0.5, top
 
 
+# kit cells abutted on shared rails
 class CellRow:
-    """Kit cells abutted on shared rails, rail pins at the left end."""
-
     def __init__(self, kit):
         self.kit = kit
         self.cells = []
@@ -203,11 +201,10 @@ class CellRow:
         return pins, x, y0 + CELL_HEIGHT + 0.24
 
 
+# mim units on one bottom plate, top plates strapped down on met4
 class CapRow:
-    """MIM units on one bottom plate, top plates leaving downwards on met4."""
-
     SIDE = 15.4
-    GAP = 1.2
+    GAP = 2.5
     STRAP = 0.6
 
     def __init__(self, plate, units, up=()):
@@ -248,9 +245,8 @@ class CapRow:
         return pins, right + 0.2, top + 0.2
 
 
+# rows side by side above one channel of met3 tracks, one per net
 class Band:
-    """Rows side by side above one channel, which has one met3 track per net."""
-
     def __init__(self, rows, x=0.0, order=(), defer=False, extend=None):
         self.rows, self.x, self.order, self.defer = rows, x, list(order), defer
         self.extend = extend or {}
@@ -407,13 +403,14 @@ def draw_slice(lib, kit, spine_slots=19):
         y = first - (len(keys) - 1) * TRACK_PITCH - (2.0 if band is bands[0] else 0.8)
     bottom_edge = snap(y - 0.5)
 
-    # risers for nets in more than one channel and for ports
+    # risers for ports and for nets in more than one channel
     spans = {}
     for _, tracks, _, _ in channels:
         for key, ty in tracks.items():
             net = key.split("~")[0]
             lo, hi = spans.get(net, (ty, ty))
             spans[net] = (min(lo, ty), max(hi, ty))
+
     # risers that do not overlap in height share a slot
     risers = {}
     reach = []
@@ -435,6 +432,7 @@ def draw_slice(lib, kit, spine_slots=19):
         risers[net] = rx
         c.rect("met4", rx - 0.2, bottom_end, rx + 0.2, top_end)
 
+    # stubs, tracks and the grounded tracks between c1, c2 and ib
     for pins, tracks, order, extend in channels:
         extent = {}
         for pin in pins:
@@ -523,22 +521,27 @@ def write_quad(out):
             top.add(gdstk.Reference(core, (snap(k * pitch), 0)))
             columns.append(lambda x, o=k * pitch: snap(o + x))
 
-    # lines across the columns, one per port net
+    # lines across the columns, one per port net, the supplies wide at the top
     lines = []
-    for net in TOP_PORTS:
+    for net in TOP_PORTS[2:] + TOP_PORTS[:2]:
         if net in ("p", "s", "c", "r"):
             lines += [(f"{net}{k}", net, [k]) for k in range(4)]
         else:
             lines.append((net, net, range(4)))
-    for i, (name, net, slices) in enumerate(lines):
-        ly = snap(1.0 + i * TRACK_PITCH)
+    edge = 0.63
+    for name, net, slices in lines:
+        half = 1.0 if net in ("vdd", "vss") else 0.17
+        ly = snap(edge + 0.36 + half)
+        edge = ly + half
+        vias = [ly] if half < 0.5 else [ly - 0.6, ly - 0.2, ly + 0.2, ly + 0.6]
         xs = []
         for k in slices:
             rx = columns[k](risers[net])
-            c.rect("met4", rx - 0.2, 0.0, rx + 0.2, ly + 0.2)
-            c.via3_pad(rx, ly)
+            c.rect("met4", rx - 0.2, 0.0, rx + 0.2, max(vias) + 0.2)
+            for vy in vias:
+                c.via3_pad(rx, vy)
             xs.append(rx)
-        c.rect("met3", -1.0, ly - 0.17, max(xs) + 0.19, ly + 0.17)
+        c.rect("met3", -1.0, ly - half, max(xs) + 0.19, ly + half)
         c.label("met3", name, -0.8, ly)
     for k in range(4):
         for net in BOTTOM_PORTS:
