@@ -336,11 +336,11 @@ def build_slice(kit):
         Band([switches], x=30.0,
              order=["vss", "c2", "vss~1", "c1", "vss~2", "ib", "vss~3"]),
         Band([window]),
-        Band([tails, pair]),
-        Band([load]),
-        Band([latch_p]),
-        Band([latch_n]),
-        Band([hold]),
+        Band([tails, pair], x=31.5),
+        Band([load], x=36.0),
+        Band([latch_p], x=41.0),
+        Band([latch_n], x=43.0),
+        Band([hold], x=42.0),
     ]
 
 
@@ -348,6 +348,10 @@ TOP_PORTS = ["vdd", "vss", "vbp", "vbpc", "vbpt", "p", "s", "c", "r", "cal", "d"
 BOTTOM_PORTS = ["trimp", "trimn", "cmp"]
 PLATE_NETS = ["c1", "c2"]
 RIGHT_RISERS = ["vdd", "vss", "ib"]
+
+# comparator nets drop beside their rows instead of in the spine
+LOCAL_RISERS = {"c1out": 44.0, "c2out": 45.0, "outp": 47.0, "outn": 48.0,
+                "dp": 55.0, "dn": 56.0, "op": 57.0, "on": 58.0, "clkb": 59.0}
 
 
 def draw_slice(lib, kit, spine_slots=19):
@@ -418,6 +422,11 @@ def draw_slice(lib, kit, spine_slots=19):
         top_end = 0.0 if net in TOP_PORTS else hi
         bottom_end = bottom_edge if net in BOTTOM_PORTS else lo
         if top_end == bottom_end or net in PLATE_NETS:
+            continue
+        if net in LOCAL_RISERS:
+            rx = snap(x_rows + LOCAL_RISERS[net])
+            risers[net] = rx
+            c.rect("met4", rx - 0.2, bottom_end, rx + 0.2, top_end)
             continue
         if net in RIGHT_RISERS:
             index = spine_slots - len(RIGHT_RISERS) + RIGHT_RISERS.index(net)
