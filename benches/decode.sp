@@ -7,6 +7,4 @@ decode: reset, calibration and the 32-bit pattern through the whole decoder
 
 .include $ROOT/circuits/controller.sp
 .include $ROOT/benches/decoder_tb.sp
-
-xdut din rst_n ibias data strobe valid vdd 0 decoder ctrl_delay={ctrl_delay}
 .end

@@ -4,6 +4,7 @@ power: whole decoder with the controller as kit cells, after calibration
 .param step=0.5n
 * calibration, then the 12-period power window from the first valid bit
 .param periods=50
+.param ctrl_delay=0
 
 .include $ROOT/build/rtl/controller_cells.sp
 .include $ROOT/benches/decoder_tb.sp
@@ -19,7 +20,5 @@ xcells ef rst_n cmp0 cmp1 cmp2 cmp3 p0 p1 p2 p3 s0 s1 s2 s3 c0 c1 c2 c3 r0 r1 r2
 + trim2_1 trim2_2 trim2_3 trim2_4 trim2_5 trim3_0 trim3_1 trim3_2 trim3_3 trim3_4 trim3_5 data
 + valid vdd vss controller_cells
 .ends
-
-xdut din rst_n ibias data strobe valid vdd 0 decoder
 
 .end

@@ -11,12 +11,23 @@ WAVE_NAMES = ("src", "rst_n", "strobe", "data", "valid")
 SUPPLY_NAMES = ("i(vdd)",)
 POWER_PERIODS = 12
 PARTIAL_MINIMUM = 8
-CAPACITOR_NAMES = tuple(f"xdut.xquad.xslice{slice_index}.{node}" for slice_index in range(4) for node in ("c1", "c2"))
+CAPACITOR_NAMES = tuple(f"xquad.xslice{slice_index}.{node}" for slice_index in range(4) for node in ("c1", "c2"))
 INPUT_LEVEL = 0.35
 
 
 class MeasureError(Exception):
     pass
+
+
+def probe_forms(name):
+    """Header names that a probe can take, before and after its top-level cell is extracted.
+
+    The extracted netlist is flat, so xquad.xslice0.c1 becomes xquad.xslice0_c1."""
+    forms = [name]
+    top, _, inner = name.partition(".")
+    if "." in inner:
+        forms.append(f"{top}.{inner.replace('.', '_')}")
+    return {form for plain in forms for form in (plain, f"v({plain})")}
 
 
 def read_waves(path, names=WAVE_NAMES):
@@ -30,7 +41,8 @@ def read_waves(path, names=WAVE_NAMES):
     header = [name.lower() for name in lines[0].split()]
     wanted = {}
     for name in ("time", *names):
-        matches = [index for index, field in enumerate(header) if field in (name, f"v({name})")]
+        forms = probe_forms(name)
+        matches = [index for index, field in enumerate(header) if field in forms]
         if len(matches) != 1:
             raise MeasureError(f"{path}: column {name} not found once in header {lines[0]!r}")
         wanted[name] = matches[0]

@@ -252,3 +252,18 @@ def sequence():
     from discrim import stimulus
 
     return stimulus.bit_sequence(stimulus.DEFAULT_LEAD, 2)
+
+
+def test_probe_forms_before_and_after_extraction():
+    forms = decode.probe_forms("xquad.xslice2.c1")
+    assert {"xquad.xslice2.c1", "v(xquad.xslice2.c1)", "xquad.xslice2_c1", "v(xquad.xslice2_c1)"} == forms
+    assert decode.probe_forms("src") == {"src", "v(src)"}
+    assert decode.probe_forms("xquad.cmp0") == {"xquad.cmp0", "v(xquad.cmp0)"}
+
+
+def test_extracted_capacitor_names_are_read(tmp_path):
+    names = ["time", "v(src)", "v(xquad.xslice0_c1)"]
+    rows = ["0 0 0", "1e-9 0.5 0.1", "2e-9 1.0 0.2"]
+    (tmp_path / "waves.txt").write_text(" ".join(names) + "\n" + "\n".join(rows) + "\n")
+    waves = decode.read_waves(tmp_path / "waves.txt", ("src", "xquad.xslice0.c1"))
+    assert waves["xquad.xslice0.c1"] == [0.0, 0.1, 0.2]

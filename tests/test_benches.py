@@ -1,0 +1,126 @@
+import re
+import shutil
+from pathlib import Path
+
+import pytest
+
+from discrim import resolution
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCH_NETS = {"vss": "0"}
+
+
+def logical_lines(text):
+    """Lines with continuations joined and comments dropped."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(";", 1)[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def expand(path, root=ROOT):
+    """A deck with the project's own includes inlined; built files are left out."""
+    out = []
+    for line in Path(path).read_text().splitlines():
+        match = re.match(r"\.include\s+\$ROOT/(\S+)\s*$", line)
+        if match and not match.group(1).startswith("build/"):
+            out.extend(expand(root / match.group(1), root).splitlines())
+        elif not match:
+            out.append(line)
+    return "\n".join(out)
+
+
+def instance(line):
+    tokens = line.split()
+    nodes = [token for token in tokens[1:] if "=" not in token]
+    params = sorted(token for token in tokens[1:] if "=" in token)
+    return tokens[0].lower(), {"cell": nodes[-1], "nets": nodes[:-1], "params": params}
+
+
+def top_instances(text):
+    """Subcircuit instances outside .subckt and .control blocks."""
+    found = {}
+    depth = 0
+    control = False
+    for line in logical_lines(text):
+        word = line.split()[0].lower()
+        if word == ".control":
+            control = True
+        elif word == ".endc":
+            control = False
+        elif word == ".subckt":
+            depth += 1
+        elif word == ".ends":
+            depth -= 1
+        elif not control and depth == 0 and word.startswith("x"):
+            name, entry = instance(line)
+            assert name not in found, f"{name} is instantiated twice"
+            found[name] = entry
+    return found
+
+
+def decoder_blocks():
+    """The decoder's instances with its ports renamed to the benches' nets."""
+    lines = logical_lines((ROOT / "circuits" / "decoder.sp").read_text())
+    header = lines[0].split()
+    assert header[:2] == [".subckt", "decoder"]
+    ports = [token for token in header[2:] if "=" not in token]
+    nets = {port: BENCH_NETS.get(port, port) for port in ports}
+    blocks = {}
+    for line in lines[1:]:
+        if line.lower().startswith(".ends"):
+            break
+        name, entry = instance(line)
+        entry["nets"] = [nets.get(net, net) for net in entry["nets"]]
+        blocks[name] = entry
+    return blocks
+
+
+def check_against_decoder(found):
+    blocks = decoder_blocks()
+    cells = {entry["cell"] for entry in blocks.values()}
+    assert "decoder" not in {entry["cell"] for entry in found.values()}
+    for name, entry in blocks.items():
+        assert name in found, f"{name} of the decoder is missing from the bench"
+        assert found[name] == entry, f"{name} differs from the decoder's"
+    extra = sorted(name for name, entry in found.items() if entry["cell"] in cells and name not in blocks)
+    assert not extra, f"instances {extra} are not the decoder's"
+
+
+def test_decoder_has_every_block():
+    assert set(decoder_blocks()) == {"xinput", "xbias", "xquad", "xdac0", "xdac1", "xdac2", "xdac3", "xcontrol", "xstrobe"}
+
+
+@pytest.mark.parametrize("deck", ["decode.sp", "power.sp"])
+def test_bench_instantiates_the_decoder_blocks(deck):
+    check_against_decoder(top_instances(expand(ROOT / "benches" / deck)))
+
+
+def test_resolution_deck_instantiates_the_decoder_blocks(tmp_path):
+    for folder in ("benches", "circuits"):
+        shutil.copytree(ROOT / folder, tmp_path / folder)
+    (tmp_path / "build" / "stim").mkdir(parents=True)
+    (tmp_path / "build" / "stim" / "decode_input.sp").write_text("vdin src 0 0\n")
+    template = (tmp_path / "benches" / "decode.sp").read_text()
+    text = resolution.deck_text(template, tmp_path, "/h.spice", "/n.spice", 1.0, 10e6)
+    check_against_decoder(top_instances(text))
+
+
+def test_a_changed_net_is_caught():
+    found = top_instances(expand(ROOT / "benches" / "decode.sp"))
+    found["xdac2"]["nets"][6] = "trimp3"
+    with pytest.raises(AssertionError, match="xdac2"):
+        check_against_decoder(found)
+
+
+def test_a_leftover_decoder_instance_is_caught():
+    found = top_instances(expand(ROOT / "benches" / "decode.sp"))
+    found["xdut"] = {"cell": "decoder", "nets": [], "params": []}
+    with pytest.raises(AssertionError):
+        check_against_decoder(found)
