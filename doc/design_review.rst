@@ -41,7 +41,7 @@ The plan was reviewed once before design by hand calculation, and a second time 
      - With 125 fF units the MIM corner spread puts C2 at 0.606 V at 9 MHz and +4%, and 2% at 14.8 mV at cap high.
      - Costs margin
      - 0.48 pF units, C1 of two units and C2 of one, V1 of 0.43 V at typical, branch copy within 1.5%.
-     - ``decode`` bench ``vcap_max_mv``, and the crossing of ss, 1.62 V, 0 C and cap low at 9 MHz and +4% (pending ``corner_crossings``)
+     - ``decode`` bench ``vcap_max_mv``, and the crossing of ss, 1.62 V, 0 C and cap low at 9 MHz and +4%, run outside CI (the note "Crossings outside CI")
    * - R7
      - A plain five-step search leaves up to one LSB of residual, and the LSB grows 1.2 times to ff_hot.
      - Can block offset
