@@ -23,4 +23,16 @@ Every run is `signoff sim signoff/quad.toml quad --corner tt --at freq=9e6 --at 
 
 ## Result
 
-The quad deck sets reltol = 1e-4 and keeps the 0.5 ns step of the decode benches. At that tolerance the four steps agree within 0.002%, and one run at tt takes about 2.5 minutes. The ratio bench runs at the default tolerance with a 0.02 ns step, and its figure was not checked for the same effect.
+The quad deck sets reltol = 1e-4 and keeps the 0.5 ns step of the decode benches. At that tolerance the four steps agree within 0.002%, and one run at tt takes about 2.5 minutes. The ratio bench runs at the default tolerance with a 0.02 ns step. A scratch copy of its deck at tt with reltol = 1e-4 printed a threshold shift of 0.048%, against 0.055% at the default (`signoff sim signoff/discriminator.toml ratio --corner tt`), so its finer step keeps it within 0.01%.
+
+At 10 MHz and tt the quad bench prints 0.019% and the ratio bench 0.055%. The two fixtures differ in their edge pulses (schmitt_edge against kit buffers), in when the roles change, and in the compare that set the parked preamp level before the 50% window.
+
+## Figures
+
+From `signoff sim signoff/quad.toml quad --corner CORNER -j 2` at each corner, on the schematic. Each run has eight decisions at 4% either way, two for each slice.
+
+| corner | bit errors, 9 MHz | boundary shift, 9 MHz | bit errors, 11 MHz | boundary shift, 11 MHz |
+|---|---|---|---|---|
+| tt | 0 | 0.020% | 0 | 0.018% |
+| ss_cold | 0 | 0.003% | 0 | 0.001% |
+| ff_hot | 0 | 0.031% | 0 | 0.028% |
