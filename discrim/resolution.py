@@ -11,10 +11,13 @@ from pathlib import Path
 from discrim import decode
 from discrim.decode import MeasureError
 
-COARSE = (1.0, 1.5, 2.0, 2.5)
+# the two limits (2% and the 1% stretch) and two points below them, the lower of which was
+# clean at tt in single runs, so a clean circuit costs one round of four
+COARSE = (0.3, 0.5, 1.0, 2.0)
 COARSE_HIGH = (3.0, 3.5, 4.0, 4.5)
-COARSE_STEP = 0.5
 FINE_STEP = 0.1
+# no finer round once the smallest clean point is this close to a point with errors
+TOLERANCE = 0.2
 WORKERS = 4
 FREQUENCY = 10e6
 
@@ -29,18 +32,31 @@ def smallest_clean(errors):
     return best
 
 
+def refinement(errors, best):
+    """Up to four points on the fine grid between best and the highest failing point below it."""
+    failing = [alpha for alpha in errors if alpha < best and errors[alpha] != 0]
+    if not failing or best - max(failing) <= TOLERANCE + FINE_STEP / 2:
+        return []
+    low = max(failing)
+    grid = [round(low + FINE_STEP * step, 1) for step in range(1, round((best - low) / FINE_STEP))]
+    if len(grid) > WORKERS:
+        grid = [grid[round(share * (len(grid) + 1) / (WORKERS + 1)) - 1] for share in range(1, WORKERS + 1)]
+    return grid
+
+
 def search(run):
-    """Two rounds: coarse steps, then fine steps below the smallest clean coarse point.
+    """One round at the coarse points, then a finer round only where a point has errors.
 
     run takes a list of deviations and returns their error counts."""
     errors = dict(run(list(COARSE)))
     if smallest_clean(errors) is None:
         errors.update(run(list(COARSE_HIGH)))
-    coarse = smallest_clean(errors)
-    if coarse is None:
+    best = smallest_clean(errors)
+    if best is None:
         raise MeasureError(f"no deviation up to {max(errors)}% decodes without error")
-    fine = [round(coarse - step * FINE_STEP, 1) for step in range(4, 0, -1)]
-    errors.update(run([alpha for alpha in fine if alpha > 0]))
+    fine = refinement(errors, best)
+    if fine:
+        errors.update(run(fine))
     return smallest_clean(errors), errors
 
 

@@ -13,11 +13,35 @@ def fake_run(threshold, record=None, glitch=()):
     return run
 
 
-def test_threshold_found_to_a_tenth():
+def test_clean_circuit_takes_one_round():
+    rounds = []
+    best, errors = resolution.search(fake_run(0.2, rounds))
+    assert best == pytest.approx(0.3)
+    assert rounds == [list(resolution.COARSE)]
+    assert 1.0 in errors and 2.0 in errors
+
+
+def test_failure_at_the_lowest_point_needs_no_second_round():
+    rounds = []
+    best, _ = resolution.search(fake_run(0.45, rounds))
+    assert best == pytest.approx(0.5)
+    assert len(rounds) == 1
+
+
+def test_threshold_below_one_percent_found_to_a_tenth():
+    rounds = []
+    best, _ = resolution.search(fake_run(0.7, rounds))
+    assert best == pytest.approx(0.7)
+    assert len(rounds) == 2
+    assert rounds[1] == [0.6, 0.7, 0.8, 0.9]
+
+
+def test_threshold_between_the_limits_found_to_a_fifth():
     rounds = []
     best, _ = resolution.search(fake_run(1.3, rounds))
-    assert best == pytest.approx(1.3)
+    assert best == pytest.approx(1.4)
     assert len(rounds) == 2
+    assert rounds[1] == [1.2, 1.4, 1.6, 1.8]
     assert all(len(batch) <= 4 for batch in rounds)
 
 
@@ -31,6 +55,7 @@ def test_high_threshold_takes_the_upper_coarse_round():
     best, _ = resolution.search(fake_run(3.2, rounds))
     assert best == pytest.approx(3.2)
     assert len(rounds) == 3
+    assert all(len(batch) <= 4 for batch in rounds)
 
 
 def test_no_clean_point_fails():
@@ -39,9 +64,14 @@ def test_no_clean_point_fails():
 
 
 def test_error_above_a_clean_point_is_not_skipped():
-    best, errors = resolution.search(fake_run(1.0, glitch={1.5}))
-    assert errors[1.0] == 0
-    assert best == pytest.approx(1.6)
+    best, errors = resolution.search(fake_run(0.3, glitch={0.5}))
+    assert errors[0.3] == 0
+    assert best == pytest.approx(0.6)
+
+
+def test_error_at_the_stretch_limit_is_not_skipped():
+    best, _ = resolution.search(fake_run(0.3, glitch={1.0}))
+    assert best == pytest.approx(1.2)
 
 
 def test_smallest_clean_in_either_order():

@@ -9,3 +9,48 @@ The decode and power decks now run at `tran 0.5n` with the default tolerances. T
 ## Update with the six-bit trim DACs
 
 With the switched preamp, the threefold schmitt_edge and four six-bit trim DACs, the deck grew to about 2000 devices, and ten periods at tt took 116 s with the five-bit DACs and 162 s with the six-bit DACs written unit by unit. A first decode at the three corners then ran past the bench's 20 minutes. At this size KLU does help: ten periods took 110 s against 154 s with the default solver, run side by side. The shared testbench body now sets KLU, each group of DAC units that switches together is one instance with m and mult (ten periods in 112 s against 134 s, side by side), and the decode bench's time-out is 30 minutes. A whole decode point at tt and 10 MHz took about 19 minutes of wall time with seven other runs on the machine's eight cores. The 0.1 ns comparison that this note once left open is in the note "Decode time step at the resolution boundary".
+
+## Profile of one decode run
+
+The whole `signoff run` took 76 minutes on eight cores against an aim of 45, and the decode runs are most of it. The deck that `signoff sim signoff/discriminator.toml decode --corner tt --at freq=10e6` writes was run by ngspice directly, on one thread, with the .spiceinit that signoff uses and `rusage all` after the transient, on commit 41f78be.
+
+| run | CPU time | accepted and rejected time points | Newton iterations | device load |
+|---|---|---|---|---|
+| ten periods, tt, 10 MHz | 81 s | 3095 and 499 | 13031 | 60 s of 78 s |
+| 71 periods, tt, 10 MHz | 666 s | 24754 and 4895 | 111386 | 511 s of 667 s |
+
+The deck holds 1180 transistors: 496 in the quad, 372 in the four trim DACs, 230 in the controller's port buffers, 52 in schmitt_edge and 22 in the bias. Evaluating them takes three quarters of the time, and the KLU factor and solve about a tenth. Every period costs about the same (265 to 315 accepted points in each reset period, 320 to 392 after it). About 200 of them are set by the 0.5 ns limit on the step, which stays (the note "Decode time step at the resolution boundary"), and the rest lie at the edges of the input, the controller's outputs and the latches. Each accepted point takes 4.2 to 4.5 Newton iterations.
+
+Nearly every period is needed. Reset is released at 3.3 periods and valid rises about 32 periods later (first_bit_us), where the pattern starts, at bit 36. The last pattern bit is strobed two pulses later, at 69.5 periods, and its strobe slot closes at 70. Only the 71st period is idle, which is 1.4% of the run, so the deck keeps its 71 periods.
+
+## Solver options tried on the decode deck
+
+Each option was first run for ten periods at tt and 10 MHz, and the promising one for the whole 71 periods.
+
+| option | ten periods | whole run | result |
+|---|---|---|---|
+| none (klu alone) | 81 s | 666 s at tt, 10 MHz; 741 s at ff_hot, 9 MHz | reference |
+| `set xtrtol=7` | 62 s | 438 s at tt; 450 s at ff_hot | same figures at tt, 14 bit errors at ff_hot; not taken |
+| `.options bypass=1` | 65 s | not run | capacitor voltages up to 1 mV away; not taken |
+| `.options method=gear` | 100 s | not run | slower, 907 rejected points |
+| `set xtrtol=7` and `.options rshunt=1e12` | 54 s | not run | same points and iterations as xtrtol alone |
+
+ngspice lowers trtol from its default of 7 to 1 for the whole circuit as soon as the deck holds an XSPICE device ("Reducing trtol to 1 for xspice 'A' devices"), here the controller's bridges and d_cosim, and `set xtrtol` overrides this. At 7 the whole run at tt and 10 MHz took a third less time and gave the same decoded bits, the same first valid bit (3.2232 us) and a highest capacitor voltage of 472.25 against 472.14 mV. At ff_hot and 9 MHz, however, it decoded 14 of 35 bits wrongly where the reference run had none. Both runs were repeated for 45 periods with the trim codes saved: the calibration ended on codes 53, 58, 31 and 58 at xtrtol 7 and on 25, 24, 25 and 24 at the default, near the nominal offset bench's 22 at ff_hot. The calibration's comparator decisions therefore depend on the truncation tolerance at ff_hot, and no decode option that changes the time-step control can be taken without a whole run at every decode point.
+
+Device bypass skips devices whose terminal voltages hardly move, which suits the trim DACs' static parts. In ten periods it cut the device load by a quarter, but the integrating capacitors ended up to 1 mV (0.2% of v1) away from the reference, which is of the order of the resolution boundary, so it was not taken either.
+
+The same ff_hot reference run gave a highest capacitor voltage of 603.14 mV at 9 MHz, over the 600 mV of capacitor_headroom. The CI run of f5ff887 gave 587.8 mV, before commit 41f78be took the wire-load capacitors out of the quad.
+
+## Resolution search
+
+The resolution command tried 1.0, 1.5, 2.0 and 2.5% and then four steps of 0.1% below the smallest clean one, so it always took eight decode runs in two rounds (52 minutes of wall time inside the whole run). It now runs 0.3, 0.5, 1.0 and 2.0% in one round of four. The points at 1.0 and 2.0% decide the stretch and specification rows by a run at their own limits, and 0.3% is the lowest deviation that decoded cleanly at tt in the single runs of the time-step note. A second round is run only when a point has errors and the smallest clean point lies more than 0.2% above the highest failing point below it. It then takes up to four points on the 0.1% grid in that gap, so a boundary between 0.5 and 1.0% is found to 0.1% and one between 1.0 and 2.0% to 0.2%. When nothing up to 2.0% is clean, the upper round of 3.0 to 4.5% runs first, as before. A clean circuit thus costs four runs instead of eight, and the figure at tt becomes 0.3%, again a bound set by the search and not the circuit's boundary.
+
+The point at 0.3% was run once more on commit 41f78be at tt and 10 MHz with the deck of `signoff sim` and no other change. It decoded all 35 bits without error, with the first valid bit at 3.2232 us, in 887 s of CPU time.
+
+## Offset bench
+
+One nominal run at tt (`signoff sim signoff/discriminator.toml offset --corner tt --samples 0 -j 1`, with `rusage cputime` between its parts) took 33 s: about 8 s for the 64 operating points of the code sweep, 6 s for the six decisions of the search, 9 s for the nine of the bisection, and most of the rest for the two 62 ns decision-time transients. Neither change below was taken.
+
+The code sweep was written as one dc analysis of a single code source, with the six bits as behavioural sources that follow it, so that each code starts from the last one's solution. It printed every figure to the last digit, but took 8.4 s: 49 of the 64 codes still needed dynamic gmin stepping (17646 Newton iterations), and 12 did so even with the servo open, so the cost is the trim DAC's convergence and not a fresh start at every code.
+
+A step of 0.1 ns in place of 0.02 ns in the decision transients took a third off each sample (28 s against 43 s of CPU time on average at ff_hot). Over six samples at tt (nominal and seeds 1 to 5) and eight at ff_hot (seeds 1 to 8), it moved trimmed_mv by 0.03 mV in one sample at tt and by 0.13 mV in two at ff_hot, and at ff_hot seed 8 the search ended on code 19 instead of 18 (trimmed 0.02 against 0.83 mV). The search's decisions thus depend on the step, as they did on the tolerance (the note "Trim DAC range, monotonicity and residual"). A 0.1 ns step in the two 62 ns transients alone leaves the code and offsets alone, but it moved decide_ns by up to 12% and saved no time that could be told from the spread between runs.

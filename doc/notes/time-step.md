@@ -6,7 +6,7 @@ The decode and power decks run `tran 0.5n`, chosen for run time (the note "Whole
 
 ## Runs
 
-The resolution command searches deviations of 1.0, 1.5, 2.0 and 2.5% and then four steps of 0.1% below the smallest clean one. On the first landing its boundary was 0.7% clean and 0.6% with errors. The same deviations, and the one below, were run once at a 0.1 ns step on the present circuit, outside CI, and beside them at the CI's 0.5 ns step:
+The resolution command then searched deviations of 1.0, 1.5, 2.0 and 2.5% and then four steps of 0.1% below the smallest clean one. On the first landing its boundary was 0.7% clean and 0.6% with errors. The same deviations, and the one below, were run once at a 0.1 ns step on the present circuit, outside CI, and beside them at the CI's 0.5 ns step:
 
     signoff sim benches/crossings.toml decode --corner tt --samples 0 --at freq=10e6 --at alpha=0.6,0.7 --at step=1e-10 --at ctrl_delay=1e-9 -j 2
     signoff sim benches/crossings.toml decode --corner tt --samples 0 --at freq=10e6 --at alpha=0.6,0.7 --at ctrl_delay=1e-9 -j 2
@@ -27,4 +27,4 @@ Every run gave a first valid bit at 3.2233 us and an analog power of 226.3 uW. A
 
 The two steps agree at every deviation run at both. The CI decks keep their 0.5 ns step.
 
-The present circuit decodes cleanly down to 0.3% on the nominal circuit at tt, where the first landing failed at 0.6%: the switched preamp and the threefold schmitt_edge took out most of its systematic threshold error (charge ratio 0.09%, Schmitt width error 0.06%, trimmed offset under 1 mV). The resolution command's fine round stops four steps below its smallest clean coarse point, so it now reports 0.6%, a bound set by the search and not the circuit's boundary, and no deviation with errors was found to compare the two steps at. A run with errors at 0.5 ns would take a deviation below 0.3%; none was run.
+The present circuit decodes cleanly down to 0.3% on the nominal circuit at tt, where the first landing failed at 0.6%: the switched preamp and the threefold schmitt_edge took out most of its systematic threshold error (charge ratio 0.09%, Schmitt width error 0.06%, trimmed offset under 1 mV). The resolution command's fine round stopped four steps below its smallest clean coarse point, so it reported 0.6%, a bound set by the search and not the circuit's boundary, and no deviation with errors was found to compare the two steps at. Its lowest point is now 0.3% (the note "Whole-decoder run over its time limit"), which is again such a bound. A run with errors at 0.5 ns would take a deviation below 0.3%; none was run.
