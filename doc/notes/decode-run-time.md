@@ -35,7 +35,16 @@ Each option was first run for ten periods at tt and 10 MHz, and the promising on
 | `.options method=gear` | 100 s | not run | slower, 907 rejected points |
 | `set xtrtol=7` and `.options rshunt=1e12` | 54 s | not run | same points and iterations as xtrtol alone |
 
-ngspice lowers trtol from its default of 7 to 1 for the whole circuit as soon as the deck holds an XSPICE device ("Reducing trtol to 1 for xspice 'A' devices"), here the controller's bridges and d_cosim, and `set xtrtol` overrides this. At 7 the whole run at tt and 10 MHz took a third less time and gave the same decoded bits, the same first valid bit (3.2232 us) and a highest capacitor voltage of 472.25 against 472.14 mV. At ff_hot and 9 MHz, however, it decoded 14 of 35 bits wrongly where the reference run had none. Both runs were repeated for 45 periods with the trim codes saved: the calibration ended on codes 53, 58, 31 and 58 at xtrtol 7 and on 25, 24, 25 and 24 at the default, near the nominal offset bench's 22 at ff_hot. The calibration's comparator decisions therefore depend on the truncation tolerance at ff_hot, and no decode option that changes the time-step control can be taken without a whole run at every decode point.
+ngspice lowers trtol from its default of 7 to 1 for the whole circuit as soon as the deck holds an XSPICE device ("Reducing trtol to 1 for xspice 'A' devices"), here the controller's bridges and d_cosim, and `set xtrtol` overrides this. At 7 the whole run at tt and 10 MHz took a third less time and gave the same decoded bits, the same first valid bit (3.2232 us) and a highest capacitor voltage of 472.25 against 472.14 mV. At ff_hot and 9 MHz, however, it decoded 14 of 35 bits wrongly where the reference run had none. Both runs were repeated for 45 periods with the trim codes saved: the calibration ended on codes 53, 58, 31 and 58 at xtrtol 7 and on 25, 24, 25 and 24 at the default, near the nominal offset bench's 22 at ff_hot. The same 45 periods at xtrtol 2 and 3 show how the codes move with the tolerance:
+
+| xtrtol | CPU time, 45 periods | trim codes of slices 0 to 3 after calibration |
+|---|---|---|
+| 1 (ngspice's choice) | 622 s | 25, 24, 25, 24 |
+| 2 | 600 s | 25, 25, 25, 25 |
+| 3 | 519 s | 23, 32, 23, 32 |
+| 7 | 383 s | 53, 58, 31, 58 |
+
+The calibration's comparator decisions therefore depend on the truncation tolerance at ff_hot, and even the reference codes have not been shown to be converged, since the comparison of steps in the note "Decode time step at the resolution boundary" was made at tt only. No decode option that changes the time-step control can be taken without a whole run at every decode point.
 
 Device bypass skips devices whose terminal voltages hardly move, which suits the trim DACs' static parts. In ten periods it cut the device load by a quarter, but the integrating capacitors ended up to 1 mV (0.2% of v1) away from the reference, which is of the order of the resolution boundary, so it was not taken either.
 
