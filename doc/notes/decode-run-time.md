@@ -30,7 +30,7 @@ Each option was first run for ten periods at tt and 10 MHz, and the promising on
 | option | ten periods | whole run | result |
 |---|---|---|---|
 | none (klu alone) | 81 s | 666 s at tt, 10 MHz; 741 s at ff_hot, 9 MHz | reference |
-| `set xtrtol=7` | 62 s | 438 s at tt; 450 s at ff_hot | same figures at tt, 14 bit errors at ff_hot; not taken |
+| `set xtrtol=7` | 62 s | 438 s at tt; 450 s at ff_hot | same bits and first bit at tt, 14 bit errors at ff_hot; not taken |
 | `.options bypass=1` | 65 s | not run | capacitor voltages up to 1 mV away; not taken |
 | `.options method=gear` | 100 s | not run | slower, 907 rejected points |
 | `set xtrtol=7` and `.options rshunt=1e12` | 54 s | not run | same points and iterations as xtrtol alone |
