@@ -94,9 +94,11 @@ class MosRow:
         self.kind, self.bulk = kind, bulk
         self.devices = []
 
-    def mos(self, drain, gates, source, w, lengths, lvt=False):
+    def mos(self, drain, gates, source, w, lengths, lvt=False, flip=False):
         if isinstance(gates, str):
             gates, lengths = [gates], [lengths]
+        if flip:
+            drain, source, gates, lengths = source, drain, gates[::-1], lengths[::-1]
         self.devices.append((drain, gates, source, w, lengths, lvt))
 
     def draw(self, canvas, x0, y0):
@@ -148,6 +150,7 @@ class MosRow:
             xmin = left if xmin is None else xmin
             xmax = right
             cursor = dx + self.JOG + 0.45
+        self.centre = (xmin + xmax) / 2
         for a, b, top in lvt_spans:
             c.rect("lvtn", a, y0 - 0.18, b, top)
         c.rect("npc", xmin, gate_y - 0.185, xmax, gate_y + 0.185)
@@ -179,8 +182,8 @@ class CellRow:
         self.kit = kit
         self.cells = []
 
-    def place(self, name, **nets):
-        self.cells.append((name, nets))
+    def place(self, name, mirror=False, **nets):
+        self.cells.append((name, mirror, nets))
 
     def draw(self, canvas, x0, y0):
         c = canvas
@@ -190,14 +193,20 @@ class CellRow:
         x = x0 + 1.38
         c.rect("met1", x0, y0 - 0.24, x, y0 + 0.24)
         c.rect("met1", x0, y0 + CELL_HEIGHT - 0.24, x, y0 + CELL_HEIGHT + 0.24)
-        for name, nets in self.cells:
+        for name, mirror, nets in self.cells:
             width, access = CELL_PINS[name]
-            c.cell.add(gdstk.Reference(self.kit[name], (snap(x), snap(y0))))
+            if mirror:
+                c.cell.add(gdstk.Reference(self.kit[name], (snap(x + width), snap(y0)),
+                                           rotation=math.pi, x_reflection=True))
+            else:
+                c.cell.add(gdstk.Reference(self.kit[name], (snap(x), snap(y0))))
             for pin, net in nets.items():
                 px, py = access[pin]
+                px = width - px if mirror else px
                 c.pad(x + px, y0 + py)
                 pins.append(Pin(net, x + px, y0 + py))
             x += width
+        self.centre = (x0 + 1.38 + x) / 2
         return pins, x, y0 + CELL_HEIGHT + 0.24
 
 
@@ -247,9 +256,10 @@ class CapRow:
 
 # rows side by side above one channel of met3 tracks, one per net
 class Band:
-    def __init__(self, rows, x=0.0, order=(), defer=False, extend=None):
+    def __init__(self, rows, x=0.0, order=(), defer=False, extend=None, centre=None, anchor=0):
         self.rows, self.x, self.order, self.defer = rows, x, list(order), defer
         self.extend = extend or {}
+        self.centre, self.anchor = centre, anchor
 
 
 def build_slice(kit):
@@ -288,47 +298,60 @@ def build_slice(kit):
     window.place("nor2_1", A="c", B="connect", Y="park")
     window.place("tapvpwrvgnd_1")
 
-    tails = MosRow("p", "vdd")
-    tails.mos("cs", "vbpt", "vdd", 2.0, 1.0)
-    tails.mos("cs", "vbpt", "vdd", 2.0, 1.0)
+    # comparator rows mirrored about one axis, the c2out side to the left
+    tail_left = MosRow("p", "vdd")
+    tail_left.mos("cs", "vbpt", "vdd", 2.0, 1.0)
+    tail_right = MosRow("p", "vdd")
+    tail_right.mos("cs", "vbpt", "vdd", 2.0, 1.0, flip=True)
 
-    # input pair in its own well on cs, ABBA between dummies
+    # input pair in its own well on cs, between dummies
     pair = MosRow("p", "cs")
     pair.mos("cs", "cs", "cs", 2.0, 0.7, lvt=True)
-    for d, g in (("outn", "c2out"), ("outp", "c1out"), ("outp", "c1out"), ("outn", "c2out")):
-        pair.mos(d, g, "cs", 2.0, 0.7, lvt=True)
-    pair.mos("cs", "cs", "cs", 2.0, 0.7, lvt=True)
+    for flip in (False, True):
+        pair.mos("outn", "c2out", "cs", 2.0, 0.7, lvt=True, flip=flip)
+        pair.mos("outp", "c1out", "cs", 2.0, 0.7, lvt=True, flip=flip)
+    pair.mos("cs", "cs", "cs", 2.0, 0.7, lvt=True, flip=True)
 
+    # load gates all on the diode node outn, so only the drains mirror
     load = MosRow("n", "vss")
-    load.mos("vss", "vss", "vss", 2.0, 2.0)
-    for d in ("outn", "outp", "outp", "outn"):
-        load.mos(d, "outn", "vss", 2.0, 2.0)
-    load.mos("vss", "vss", "vss", 2.0, 2.0)
     load.mos("outn", "vdd", "trimp", 0.42, 0.15)
-    load.mos("outp", "vdd", "trimn", 0.42, 0.15)
+    load.mos("vss", "vss", "vss", 2.0, 2.0)
+    for flip in (False, True):
+        load.mos("outn", "outn", "vss", 2.0, 2.0, flip=flip)
+        load.mos("outp", "outn", "vss", 2.0, 2.0, flip=flip)
+    load.mos("vss", "vss", "vss", 2.0, 2.0, flip=True)
+    load.mos("outp", "vdd", "trimn", 0.42, 0.15, flip=True)
 
+    # strongarm with the cross-coupled pairs at the axis and the tail halves outside
     latch_p = MosRow("p", "vdd")
-    latch_p.mos("tail", "clkb", "vdd", 4.0, 0.15)
-    for d, g in (("dn", "outp"), ("dp", "outn"), ("dn", "outp"), ("dp", "outn")):
-        latch_p.mos(d, g, "tail", 0.5, 0.35, lvt=True)
+    latch_p.mos("tail", "clkb", "vdd", 2.0, 0.15)
+    latch_p.mos("dp", "outn", "tail", 1.0, 0.35, lvt=True)
     latch_p.mos("op", "on", "dp", 1.0, 0.15)
-    latch_p.mos("on", "op", "dn", 1.0, 0.15)
+    latch_p.mos("on", "op", "dn", 1.0, 0.15, flip=True)
+    latch_p.mos("dn", "outp", "tail", 1.0, 0.35, lvt=True, flip=True)
+    latch_p.mos("tail", "clkb", "vdd", 2.0, 0.15, flip=True)
 
     latch_n = MosRow("n", "vss")
-    for d, g in (("op", "on"), ("on", "op")):
-        latch_n.mos(d, g, "vss", 0.5, 0.15)
-    for d in ("dp", "dn", "op", "on"):
-        latch_n.mos(d, "clkb", "vss", 0.42, 0.15)
+    latch_n.mos("dp", "clkb", "vss", 0.42, 0.15)
+    latch_n.mos("op", "clkb", "vss", 0.42, 0.15)
+    latch_n.mos("op", "on", "vss", 0.5, 0.15)
+    latch_n.mos("on", "op", "vss", 0.5, 0.15, flip=True)
+    latch_n.mos("on", "clkb", "vss", 0.42, 0.15, flip=True)
+    latch_n.mos("dn", "clkb", "vss", 0.42, 0.15, flip=True)
 
     hold = CellRow(kit)
     hold.place("tapvpwrvgnd_1")
-    hold.place("and2_1", A="c", B="d", X="clk")
-    hold.place("inv_2", A="clk", Y="clkb")
-    hold.place("nor2_1", A="on", B="cmpb", Y="cmp")
     hold.place("nor2_1", A="op", B="cmp", Y="cmpb")
+    hold.place("nor2_1", mirror=True, A="on", B="cmpb", Y="cmp")
     hold.place("tapvpwrvgnd_1")
 
-    # c1, c2 and ib kept apart by grounded tracks
+    clock = CellRow(kit)
+    clock.place("tapvpwrvgnd_1")
+    clock.place("and2_1", A="c", B="d", X="clk")
+    clock.place("inv_2", A="clk", Y="clkb")
+    clock.place("tapvpwrvgnd_1")
+
+    # each pair between quiet tracks of equal span, mirrored risers
     return [
         Band([branch], order=["vbp", "vbpc", "vdd", "ib", "vdd~1", "c2"],
              extend={"c2": REPLICA}),
@@ -336,11 +359,19 @@ def build_slice(kit):
         Band([switches], x=30.0,
              order=["vss", "c2", "vss~1", "c1", "vss~2", "ib", "vss~3"]),
         Band([window]),
-        Band([tails, pair], x=31.5),
-        Band([load], x=36.0),
-        Band([latch_p], x=41.0),
-        Band([latch_n], x=43.0),
-        Band([hold], x=42.0),
+        Band([tail_left, pair, tail_right], centre=AXIS, anchor=1,
+             order=["vdd", "vbpt", "cs", "vss~1", "c2out", "c1out", "vss~2",
+                    "outn", "outp", "vss~3"]),
+        Band([load], centre=AXIS,
+             order=["vss", "vdd", "trimp", "trimn", "vss~1", "outn", "outp", "vss~2"]),
+        Band([latch_p], centre=AXIS,
+             order=["vss~1", "op", "on", "vss~2", "dp", "dn", "vdd", "outn", "outp", "vss~3",
+                    "tail", "clkb"]),
+        Band([latch_n], centre=AXIS,
+             order=["vss~1", "op", "on", "vss", "dp", "dn", "vss~2", "clkb"]),
+        Band([hold], centre=AXIS,
+             order=["vss~1", "op", "on", "vss~2", "cmpb", "cmp", "vss", "vdd"]),
+        Band([clock], centre=AXIS),
     ]
 
 
@@ -349,9 +380,12 @@ BOTTOM_PORTS = ["trimp", "trimn", "cmp"]
 PLATE_NETS = ["c1", "c2"]
 RIGHT_RISERS = ["vdd", "vss", "ib"]
 
-# comparator nets drop beside their rows instead of in the spine
-LOCAL_RISERS = {"c1out": 44.0, "c2out": 45.0, "outp": 47.0, "outn": 48.0,
-                "dp": 55.0, "dn": 56.0, "op": 57.0, "on": 58.0, "clkb": 59.0}
+# comparator risers mirrored about the axis, beside their pins
+# c1out and c2out are placed instead for the charge their tracks take from connect and park
+# under the switch row, which C1 and C2 share at the compare and which moves the 50% boundary
+AXIS = 48.0
+LOCAL_RISERS = {"clkb": 0.0, "c2out": -2.0, "c1out": -4.0, "outn": -3.2, "outp": 3.2,
+                "dp": -2.4, "dn": 2.4, "op": -1.6, "on": 1.6, "cmp": 3.0}
 
 
 def draw_slice(lib, kit, spine_slots=19):
@@ -375,17 +409,22 @@ def draw_slice(lib, kit, spine_slots=19):
             band_pins += pins
             top = max(top, row_top)
             x += 1.5
-        width = max(width, x)
+        # mirrored rows are moved sideways onto their axis
+        across = 0.0
+        if band.centre is not None:
+            across = snap(x_rows + band.centre - band.rows[band.anchor].centre)
+        width = max(width, x + across)
         bottom = min(p.bounding_box()[0][1] for p in trial.polygons)
         shift = y - top
         for polygon in trial.polygons:
-            polygon.translate(0, shift)
+            polygon.translate(across, shift)
             cell.add(polygon)
         for reference in trial.references:
-            reference.origin = (reference.origin[0], snap(reference.origin[1] + shift))
+            reference.origin = (snap(reference.origin[0] + across), snap(reference.origin[1] + shift))
             cell.add(reference)
         lib.remove(trial)
         for pin in band_pins:
+            pin.x = snap(pin.x + across)
             pin.y = snap(pin.y + shift)
         for pin in band_pins:
             if getattr(pin, "up", False):
@@ -424,7 +463,7 @@ def draw_slice(lib, kit, spine_slots=19):
         if top_end == bottom_end or net in PLATE_NETS:
             continue
         if net in LOCAL_RISERS:
-            rx = snap(x_rows + LOCAL_RISERS[net])
+            rx = snap(x_rows + AXIS + LOCAL_RISERS[net])
             risers[net] = rx
             c.rect("met4", rx - 0.2, bottom_end, rx + 0.2, top_end)
             continue
