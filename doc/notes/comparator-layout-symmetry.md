@@ -42,4 +42,4 @@ Quad bench on the extracted quad, from `signoff sim signoff/quad.toml quad --cor
 
 The boundary shift is much as before the redraw (−0.14 to −0.17% at ss_cold, +0.09 to +0.13% at tt, +0.22 to +0.28% at ff_hot) and still misses 0.2% at ff_hot.
 
-Smaller windows set a tighter bound on the comparator's systematic offset. The quad bench's post script refuses windows under 2%, so the runs at `--at alpha=1` were read with a scratch copy of its decision code that accepts 1%. They were made on the layout with the c1out and c2out risers on the axis, which has the same comparator. At ff_hot and 9 MHz the eight 1% windows decided right. At 11 MHz all four −1% windows decided 1 (4 errors), so a systematic offset toward 1 of about 11 to 13 mV at the preamp input remains there. The kickback of the StrongARM tail onto the light outp node, described in the note "StrongARM kickback on the preamp", gives an offset of that sign and size at ff_hot on the schematic as well.
+Smaller windows set a tighter bound on the comparator's systematic offset. The quad bench's post script refuses windows under 2%, so the runs at `--at alpha=1` were read with a scratch copy of its decision code that accepts 1%. They were made on the layout with the c1out and c2out risers on the axis, which has the same comparator. At ff_hot and 9 MHz the eight 1% windows decided right. At 11 MHz all four −1% windows decided 1 (4 errors), so a systematic offset toward 1 of about 11 to 13 mV at the preamp input remains there. The note "StrongARM kickback on the preamp" gives up to 10 mV of systematic offset at ff_hot on the schematic from the tail's kick onto outp, so part of this may belong to the circuit rather than to the wiring. No schematic run at 1% was made to separate the two.
