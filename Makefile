@@ -1,4 +1,5 @@
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG := signoff/discriminator.toml
 
 .PHONY: all tables stimulus rtl layout test deps pytest logic-test signoff clean
@@ -45,8 +46,15 @@ build/rtl/controller_tb.vvp: rtl/controller.sv rtl/tb/controller_tb.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ rtl/controller.sv rtl/tb/controller_tb.sv
 
+# the quad's short configuration runs beside the long one, on two of the cores
 signoff: all layout
-	signoff run $(CONFIG)
+	signoff run signoff/quad.toml -j 2 > build/quad-signoff.log 2>&1 & quad=$$!; \
+	signoff run $(CONFIG); status=$$?; \
+	wait $$quad || status=1; \
+	cat build/quad-signoff.log; exit $$status
+
+doc/quad-layout.png: build/layout/quad.gds scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/quad.gds --cell quad --out $@ --width 1000
 
 clean:
 	rm -rf build

@@ -101,12 +101,12 @@ The plan was reviewed once before design by hand calculation, and a second time 
      - Probes, the resolution command and LVS would lose the quad once it is extracted.
      - Blocks every decoder row
      - To be taken before the quad is drawn: the quad at the benches' top level, listed among the resolution command's cells, the slice reachable for LVS.
-     - Not built: pending ``quad_layout``
+     - Listed cells in the decoder benches and the resolution command; probe names checked on the extracted quad in a decode run at tt
    * - V8
      - A half-width replica wire keeps about 96% of the branch wire's capacitance.
      - Costs margin
      - To be drawn as a half-length wire on the same layer, width and neighbours.
-     - Not built: pending ``quad_layout``, with the quad bench's boundary-shift row
+     - ``quad`` bench row ``quad_boundary_shift`` on the extracted quad (pending at ff_hot)
    * - V9
      - The power run starts late and runs alone, past the CI budget.
      - Costs CI time

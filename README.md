@@ -18,7 +18,17 @@ Each bit is decided by double integration. A cascoded PMOS branch charges C1 ove
  ibias --> bias --> vbp, vbpc (branches), vbpt (preamp tails), vbn (DACs)
 ```
 
+## Layout
+
+The quad (four slices with their branches, capacitor rows, switches and window latches, preamps, StrongARM latches and hold latches) is drawn by layout/quad.py, a gdstk script that `make layout` runs into build/layout/quad.gds. It is 442.3 by 143.5 um (63,478 um2) and passes DRC (KLayout and Magic), LVS and extraction in `signoff run signoff/quad.toml`. The trim DACs, bias, schmitt_edge and the controller stay schematic. The picture below is written by scripts/layout_png.py (`make doc/quad-layout.png`) from that GDS.
+
+![quad layout](doc/quad-layout.png)
+
+Every decoder bench in signoff/discriminator.toml now simulates the extracted quad. Single runs on the extracted quad at commit 32da4eb gave, for the decode at tt and 10 MHz, 0 bit errors, a first bit at 3.22 us, 260.6 uW of analog power and 431.3 mV of highest capacitor voltage, and for the quad bench (signoff/quad.toml) 0 bit errors at 4% either way at tt, ss_cold and ff_hot and both frequencies. The quad's boundary shift misses its 0.2% at ff_hot (0.256% at 11 MHz) and is listed in signoff/pending.
+
 ## Results
+
+The table below is not yet renewed for the drawn quad: it is the last whole run, on the schematic.
 
 All figures below are on the schematic (hand-written netlists with estimated wire loads, no extracted layout) and come from the run `signoff run signoff/discriminator.toml` made by `.ci/run` in a clean clone of commit f5ff887 on 2026-12-23. It ended in `SIGNOFF OPEN`: nothing is signed off, and the rows listed in signoff/pending are open.
 
@@ -75,7 +85,7 @@ The PDK (sky130A under `PDK_ROOT`), ngspice 45, Icarus Verilog 13 and the projec
 make all && signoff sim signoff/discriminator.toml decode --corner tt --at freq=10e6
 ```
 
-The tests (pytest on the measurement code, the controller testbench, then `signoff run` on the whole configuration) are run with the command below, which first installs the Python packages that they import (`make deps`, pytest from PyPI):
+The tests (pytest on the measurement code, the controller testbench, then `signoff run` on the quad's configuration and on the whole decoder's, side by side) are run with the command below, which first installs the Python packages that they import (`make deps`, pytest and gdstk from PyPI):
 
 ```
 make test
