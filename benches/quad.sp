@@ -95,7 +95,10 @@ xbcal cala 0 0 vdd vdd cal sky130_fd_sc_hd__buf_2
 
 * v2 - v1 at the 50% window is about 0.1% of v1, and at the default reltol the boundary figure
 * moved by up to 0.08% with the time step. At 1e-4 the 0.5 ns step agrees with 0.05 ns.
-.options klu reltol=1e-4
+* a drawn plate that a wiring slip leaves unconnected is a node with capacitors alone, which
+* makes the operating point singular; 1 TOhm from every node to ground gives it a dc path and
+* gives a 0.5 pF capacitor unit a 0.5 s time constant, against the 1.3 us that the bench simulates
+.options klu reltol=1e-4 rshunt=1e12
 
 .control
 set num_threads=1

@@ -26,7 +26,12 @@ xrop op clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 xron on clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * hold latch
-* op and on rest low during reset, so a nor pair keeps the last decision
-xnorq on qb vss vss vdd vdd q sky130_fd_sc_hd__nor2_1
-xnorqb op q vss vss vdd vdd qb sky130_fd_sc_hd__nor2_1
+* op and on each drive one kit inverter, whose load does not depend on the held decision;
+* a nor latch driven from op and on loaded them through gates whose channels the held state
+* turned on or off, which moved the threshold with the last decision (see the note on it)
+xbufp op vss vss vdd vdd opb sky130_fd_sc_hd__inv_1
+xbufn on vss vss vdd vdd onb sky130_fd_sc_hd__inv_1
+* opb and onb rest high during reset, so a nand pair keeps the last decision
+xnandq opb qb vss vss vdd vdd q sky130_fd_sc_hd__nand2_1
+xnandqb onb q vss vss vdd vdd qb sky130_fd_sc_hd__nand2_1
 .ends

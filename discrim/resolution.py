@@ -84,8 +84,25 @@ def inline(text, root, depth=0):
     return "\n".join(out)
 
 
-def deck_text(template, root, header, netlist, alpha, frequency):
-    lines = inline(template, root).splitlines()
+def flat_probes(text, netlist_text):
+    """Probe names in an extracted cell, which is flat: x1.x2.n becomes x1.x2_n when the netlist has x2_n."""
+    nodes = set(re.findall(r"\S+", netlist_text.lower()))
+
+    def rename(match):
+        parts = match.group(1).split(".")
+        if len(parts) < 3:
+            return match.group(0)
+        for cut in range(1, len(parts) - 1):
+            tail = "_".join(parts[cut:])
+            if tail.lower() in nodes:
+                return f"v({'.'.join(parts[:cut])}.{tail})"
+        return match.group(0)
+
+    return re.sub(r"v\(([A-Za-z0-9_.]+)\)", rename, text)
+
+
+def deck_text(template, root, header, netlist, alpha, frequency, netlist_text=""):
+    lines = flat_probes(inline(template, root), netlist_text).splitlines()
     found = {"alpha": False, "freq": False}
     body = []
     for line in lines[1:]:
@@ -125,10 +142,11 @@ def main():
         print(f"resolution: {error.args[0]} is not set", file=sys.stderr)
         return 1
     template = (root / "benches" / "decode.sp").read_text()
+    netlist_text = Path(netlist).read_text()
     started = time.time()
 
     def run(alphas):
-        decks = {alpha: deck_text(template, root, header, netlist, alpha, FREQUENCY) for alpha in alphas}
+        decks = {alpha: deck_text(template, root, header, netlist, alpha, FREQUENCY, netlist_text) for alpha in alphas}
         with ThreadPoolExecutor(WORKERS) as pool:
             futures = {alpha: pool.submit(run_point, folder / f"alpha_{alpha:.1f}", deck) for alpha, deck in decks.items()}
             return {alpha: future.result() for alpha, future in futures.items()}

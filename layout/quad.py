@@ -24,7 +24,9 @@ CELL_PINS = {
     "nor3_1": (1.84, {"A": (1.62, 0.80), "B": (0.785, 1.16), "C": (0.26, 1.16),
                       "Y": (1.23, 1.30)}),
     "buf_1": (1.38, {"A": (0.275, 1.17), "X": (1.205, 1.16)}),
+    "inv_1": (1.38, {"A": (0.47, 1.20), "Y": (0.935, 1.20)}),
     "inv_2": (1.38, {"A": (0.27, 1.20), "Y": (0.73, 1.20)}),
+    "nand2_1": (1.38, {"A": (1.15, 1.20), "B": (0.215, 1.20), "Y": (0.685, 1.20)}),
     "tapvpwrvgnd_1": (0.46, {}),
 }
 CELL_HEIGHT = 2.72
@@ -341,8 +343,10 @@ def build_slice(kit):
 
     hold = CellRow(kit)
     hold.place("tapvpwrvgnd_1")
-    hold.place("nor2_1", A="op", B="cmp", Y="cmpb")
-    hold.place("nor2_1", mirror=True, A="on", B="cmpb", Y="cmp")
+    hold.place("inv_1", A="op", Y="opb")
+    hold.place("nand2_1", A="opb", B="cmpb", Y="cmp")
+    hold.place("nand2_1", mirror=True, A="onb", B="cmp", Y="cmpb")
+    hold.place("inv_1", mirror=True, A="on", Y="onb")
     hold.place("tapvpwrvgnd_1")
 
     clock = CellRow(kit)
@@ -370,7 +374,8 @@ def build_slice(kit):
         Band([latch_n], centre=AXIS,
              order=["vss~1", "op", "on", "vss", "dp", "dn", "vss~2", "clkb"]),
         Band([hold], centre=AXIS,
-             order=["vss~1", "op", "on", "vss~2", "cmpb", "cmp", "vss", "vdd"]),
+             order=["vss~1", "op", "on", "vss~2", "opb", "onb", "vss~3", "cmpb", "cmp", "vss",
+                    "vdd"]),
         Band([clock], centre=AXIS),
     ]
 
@@ -481,6 +486,7 @@ def draw_slice(lib, kit, spine_slots=19):
         c.rect("met4", rx - 0.2, bottom_end, rx + 0.2, top_end)
 
     # stubs, tracks and the grounded tracks between c1, c2 and ib
+    plates = {}
     for pins, tracks, order, extend in channels:
         extent = {}
         for pin in pins:
@@ -508,9 +514,11 @@ def draw_slice(lib, kit, spine_slots=19):
                 c.via3_pad(risers[net], ty)
                 lo, hi = min(lo, risers[net]), max(hi, risers[net])
             c.rect("met3", lo - 0.19, ty - 0.17, hi + 0.19, ty + 0.17)
+            if net in PLATE_NETS and net not in plates:
+                plates[net] = (snap((lo + hi) / 2), ty)
         check_pins(pins)
     width = max(width, cell.bounding_box()[1][0] + 0.5)
-    return cell, risers, snap(width), bottom_edge
+    return cell, risers, plates, snap(width), bottom_edge
 
 
 def check_pins(pins):
@@ -539,7 +547,7 @@ def load_kit(lib):
 def write_slice(out):
     lib = gdstk.Library(unit=1e-6, precision=1e-9)
     kit = load_kit(lib)
-    core, risers, width, bottom = draw_slice(lib, kit)
+    core, risers, plates, width, bottom = draw_slice(lib, kit)
     top = lib.new_cell("slice")
     top.add(gdstk.Reference(core))
     c = Canvas(top)
@@ -555,7 +563,7 @@ def write_slice(out):
 def write_quad(out):
     lib = gdstk.Library(unit=1e-6, precision=1e-9)
     kit = load_kit(lib)
-    core, risers, width, bottom = draw_slice(lib, kit)
+    core, risers, plates, width, bottom = draw_slice(lib, kit)
     top = lib.new_cell("quad")
     c = Canvas(top)
     pitch = width + 2.0
@@ -596,6 +604,10 @@ def write_quad(out):
             rx = columns[k](risers[net])
             c.box("met4", rx, bottom + 0.2, 0.4, 0.4)
             c.label("met4", f"{net}{k}", rx, bottom + 0.2)
+        # the plates named as the flat extraction names them, so that a bench can probe them
+        # even where a drawing fault leaves the layout unmatched to the schematic
+        for net, (px, py) in plates.items():
+            c.label("met3", f"xslice{k}_{net}", columns[k](px), py)
     lib.write_gds(str(out))
     (xa, ya), (xb, yb) = top.bounding_box()
     print(f"quad {xb - xa:.1f} x {yb - ya:.1f} um, {(xb - xa) * (yb - ya):.0f} um2")

@@ -102,3 +102,11 @@ def test_missing_include_fails(tmp_path):
 def test_deck_without_deviation_fails():
     with pytest.raises(MeasureError):
         resolution.deck_text("title\n.param freq=10e6\n", "/p", "/h", "/n", 1.0, 10e6)
+
+
+def test_probes_follow_a_flat_extracted_cell():
+    deck = "save v(src) v(xquad.xslice0.c1) v(xquad.xslice3.c2)"
+    extracted = ".subckt quad c1 vss\nX75 xslice0_c1 vss sky130_fd_pr__cap_mim_m3_1 l=15.4 w=15.4\n.ends"
+    schematic = ".subckt quad c1 vss\nxslice0 c1 vss slice\n.ends"
+    assert resolution.flat_probes(deck, extracted) == "save v(src) v(xquad.xslice0_c1) v(xquad.xslice3.c2)"
+    assert resolution.flat_probes(deck, schematic) == deck

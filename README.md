@@ -20,7 +20,7 @@ Each bit is decided by double integration. A cascoded PMOS branch charges C1 ove
 
 ## Layout
 
-The quad (four slices with their branches, capacitor rows, switches and window latches, preamps, StrongARM latches and hold latches) is drawn by layout/quad.py, a gdstk script that `make layout` runs into build/layout/quad.gds. It is 442.3 by 143.5 um (63,478 um2) and passes DRC (KLayout and Magic), LVS and extraction in `signoff run signoff/quad.toml`. The trim DACs, bias, schmitt_edge and the controller stay schematic. The picture below is written by scripts/layout_png.py (`make doc/quad-layout.png`) from that GDS.
+The quad (four slices with their branches, capacitor rows, switches and window latches, preamps, StrongARM latches and hold latches) is drawn by layout/quad.py, a gdstk script that `make layout` runs into build/layout/quad.gds. It is 442.3 by 145.6 um (64,406 um2) and passes DRC (KLayout and Magic), LVS and extraction in `signoff run signoff/quad.toml`. The trim DACs, bias, schmitt_edge and the controller stay schematic. The picture below is written by scripts/layout_png.py (`make doc/quad-layout.png`) from that GDS.
 
 ![quad layout](doc/quad-layout.png)
 
@@ -57,7 +57,7 @@ All figures below are on the schematic (hand-written netlists with estimated wir
 | controller bench around the model, reset test | | not built | | pending |
 | controller flow violations, setup and hold slack | | not built | | pending |
 
-The resolution search tries 1.0, 1.5, 2.0 and 2.5%, then four steps of 0.1% below the smallest clean one. Every point down to 0.6% decoded without error, so 0.6% is the lowest point that the search tries, not the circuit's boundary: single runs outside CI decoded cleanly down to 0.3% at tt (the note "Decode time step at the resolution boundary").
+The resolution search (discrim/resolution.py) runs 0.3, 0.5, 1.0 and 2.0% in one round of four decode runs. Where a point below the smallest clean one has errors and lies more than 0.2% under it, a second round runs up to four 0.1% steps between them (with 3.0 to 4.5% as the first round if 2.0% has errors). A clean first round therefore reports 0.3%, which is the lowest point that the search tries and not the circuit's boundary.
 
 The analog share of the supply power, from the co-simulated decode runs (`analog_power_uw`), is 226 uW at tt and 10 MHz (214 to 225 uW over the four mismatch samples), 178 to 180 uW at ss_cold and 289 to 292 uW at ff_hot.
 
