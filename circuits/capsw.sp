@@ -12,12 +12,15 @@ xerp er p vss vss vdd vdd erp sky130_fd_sc_hd__and2_1
 xers er s vss vss vdd vdd ers sky130_fd_sc_hd__and2_1
 
 * s1 latch: set by er in p, cleared by er in s or by r
-xs1q ers r s1b vss vss vdd vdd s1 sky130_fd_sc_hd__nor3_1
+* s1 and s2 each carry about 27 fF of drawn wire; nor3_1 pulled them up through three series
+* pmos slowly enough that the 50% boundary moved from -0.20% at ss_cold to +0.26% at ff_hot,
+* and the double-drive nor3_2 keeps that spread near 0.13% (see the note on the boundary shift)
+xs1q ers r s1b vss vss vdd vdd s1 sky130_fd_sc_hd__nor3_2
 xs1b erp s1 vss vss vdd vdd s1b sky130_fd_sc_hd__nor2_1
 
 * s2 latch: set by er in s once s1 is open, cleared by ef or r
 xset2 ers s1b vss vss vdd vdd set2 sky130_fd_sc_hd__and2_1
-xs2q ef r s2b vss vss vdd vdd s2 sky130_fd_sc_hd__nor3_1
+xs2q ef r s2b vss vss vdd vdd s2 sky130_fd_sc_hd__nor3_2
 xs2b set2 s2 vss vss vdd vdd s2b sky130_fd_sc_hd__nor2_1
 
 * dump: on whenever s1 and s2 are open, held off through the handover

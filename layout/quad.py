@@ -23,6 +23,7 @@ CELL_PINS = {
     "nor2_1": (1.38, {"A": (1.12, 1.20), "B": (0.26, 1.20), "Y": (0.69, 1.20)}),
     "nor3_1": (1.84, {"A": (1.62, 0.80), "B": (0.785, 1.16), "C": (0.26, 1.16),
                       "Y": (1.23, 1.30)}),
+    "nor3_2": (3.68, {"A": (0.55, 1.18), "B": (1.66, 1.18), "C": (2.67, 1.18), "Y": (3.365, 1.18)}),
     "buf_1": (1.38, {"A": (0.275, 1.17), "X": (1.205, 1.16)}),
     "inv_1": (1.38, {"A": (0.47, 1.20), "Y": (0.935, 1.20)}),
     "inv_2": (1.38, {"A": (0.27, 1.20), "Y": (0.73, 1.20)}),
@@ -35,8 +36,9 @@ TRACK_PITCH = 0.7
 RISER_PITCH = 0.8
 PIN_PITCH = 0.44
 
-# c2's share of the branch node's wire, run on past the replica drains
-REPLICA = 46.0
+# c2's share of the branch node's wire, run on past the replica drains; about 0.15 fF a micron,
+# cut from 46 to 16 um once the faster s1 and s2 edges left the boundary 0.35% high at every corner
+REPLICA = 16.0
 
 
 def snap(value):
@@ -288,11 +290,11 @@ def build_slice(kit):
     window.place("tapvpwrvgnd_1")
     window.place("and2_1", A="er", B="p", X="erp")
     window.place("and2_1", A="er", B="s", X="ers")
-    window.place("nor3_1", A="ers", B="r", C="s1b", Y="s1")
+    window.place("nor3_2", A="ers", B="r", C="s1b", Y="s1")
     window.place("nor2_1", A="erp", B="s1", Y="s1b")
     window.place("and2_1", A="ers", B="s1b", X="set2")
     window.place("tapvpwrvgnd_1")
-    window.place("nor3_1", A="ef", B="r", C="s2b", Y="s2")
+    window.place("nor3_2", A="ef", B="r", C="s2b", Y="s2")
     window.place("nor2_1", A="set2", B="s2", Y="s2b")
     window.place("nor3_1", A="s1", B="s2", C="ers", Y="s0")
     window.place("and2_1", A="r", B="park", X="clear")

@@ -20,7 +20,7 @@ Each bit is decided by double integration. A cascoded PMOS branch charges C1 ove
 
 ## Layout
 
-The quad (four slices with their branches, capacitor rows, switches and window latches, preamps, StrongARM latches and hold latches) is drawn by layout/quad.py, a gdstk script that `make layout` runs into build/layout/quad.gds. It is 442.3 by 145.6 um (64,406 um2) and passes DRC (KLayout and Magic), LVS and extraction in `signoff run signoff/quad.toml`. The trim DACs, bias, schmitt_edge and the controller stay schematic. The picture below is written by scripts/layout_png.py (`make doc/quad-layout.png`) from that GDS.
+The quad (four slices with their branches, capacitor rows, switches and window latches, preamps, StrongARM latches and hold latches) is drawn by layout/quad.py, a gdstk script that `make layout` runs into build/layout/quad.gds. It is 436.3 by 145.6 um (63,538 um2) and passes DRC (KLayout and Magic), LVS and extraction in `signoff run signoff/quad.toml`. The trim DACs, bias, schmitt_edge and the controller stay schematic. The picture below is written by scripts/layout_png.py (`make doc/quad-layout.png`) from that GDS.
 
 ![quad layout](doc/quad-layout.png)
 
