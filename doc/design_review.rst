@@ -101,12 +101,12 @@ The plan was reviewed once before design by hand calculation, and a second time 
      - Probes, the resolution command and LVS would lose the quad once it is extracted.
      - Blocks every decoder row
      - To be taken before the quad is drawn: the quad at the benches' top level, listed among the resolution command's cells, the slice reachable for LVS.
-     - Listed cells in the decoder benches and the resolution command; probe names checked on the extracted quad in a decode run at tt
+     - Listed cells in the decoder benches and the resolution command; probe names checked on the extracted quad in a decode run at tt; the resolution command renames its probes for the flat extracted quad, and the quad's top cell labels each slice's c1 and c2 for runs whose layout does not match
    * - V8
      - A half-width replica wire keeps about 96% of the branch wire's capacitance.
      - Costs margin
      - To be drawn as a half-length wire on the same layer, width and neighbours.
-     - ``quad`` bench row ``quad_boundary_shift`` on the extracted quad (pending at ff_hot)
+     - ``quad`` bench row ``quad_boundary_shift`` on the extracted quad, with the replica wire cut to 16 um once the window latches were given double drive (the note "Boundary shift of the extracted quad")
    * - V9
      - The power run starts late and runs alone, past the CI budget.
      - Costs CI time

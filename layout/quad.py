@@ -37,7 +37,7 @@ RISER_PITCH = 0.8
 PIN_PITCH = 0.44
 
 # c2's share of the branch node's wire, run on past the replica drains; about 0.15 fF a micron,
-# cut from 46 to 16 um once the faster s1 and s2 edges left the boundary 0.35% high at every corner
+# cut from 46 to 16 um once the faster s1 and s2 edges left the boundary about 0.35% high at ff_hot and ss_cold
 REPLICA = 16.0
 
 

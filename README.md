@@ -24,58 +24,60 @@ The quad (four slices with their branches, capacitor rows, switches and window l
 
 ![quad layout](doc/quad-layout.png)
 
-Every decoder bench in signoff/discriminator.toml now simulates the extracted quad. Single runs on the extracted quad at commit 32da4eb gave, for the decode at tt and 10 MHz, 0 bit errors, a first bit at 3.22 us, 260.6 uW of analog power and 431.3 mV of highest capacitor voltage, and for the quad bench (signoff/quad.toml) 0 bit errors at 4% either way at tt, ss_cold and ff_hot and both frequencies. The quad's boundary shift misses its 0.2% at ff_hot (0.256% at 11 MHz) and is listed in signoff/pending.
+Every decoder bench in signoff/discriminator.toml (decode, power and the resolution command) simulates the extracted quad, with schmitt_edge, bias, the trim DACs and the controller as schematic. The quad's own configuration, signoff/quad.toml, judges its DRC, LVS and extraction, the quad bench at the three corners, and one planted layout fault.
 
 ## Results
 
-The table below is not yet renewed for the drawn quad: it is the last whole run, on the schematic.
+All figures below come from `make test`, run by `.ci/run` in a clean clone of commit aaef39d on 2026-12-23 with an empty HOME. The whole run exited 0. `signoff run signoff/quad.toml` ended in `SIGNOFF PASS`. `signoff run signoff/discriminator.toml` ended in `SIGNOFF OPEN`: nothing in it is signed off, and the rows listed in signoff/pending are open. The lock check had no ../shared/lock in the clean clone, so it printed N/A there. `signoff lock` in the project passes. The column "view" says what was simulated. "extracted quad" means the drawn and extracted quad with the other blocks as schematic. "schematic" means hand-written netlists only.
 
-All figures below are on the schematic (hand-written netlists with estimated wire loads, no extracted layout) and come from the run `signoff run signoff/discriminator.toml` made by `.ci/run` in a clean clone of commit f5ff887 on 2026-12-23. It ended in `SIGNOFF OPEN`: nothing is signed off, and the rows listed in signoff/pending are open.
+| row | limit | worst | where | view | status |
+|---|---|---|---|---|---|
+| bit errors, 10 MHz, 4% deviation (decode_typ) | 0 bits | 0 | tt | extracted quad | met |
+| bit errors, 9 and 11 MHz, 4% deviation (decode_4pct) | 0 bits | 0 | tt, ss_cold, ff_hot | extracted quad | met |
+| first valid bit after reset release (first_bit) | 10 us | 3.58 us | ss_cold, 9 MHz | extracted quad | met |
+| smallest error-free deviation (resolution) | 2% | 0.3% | tt | extracted quad | met; the search's lowest point, see below |
+| offset after calibration, worst of 60 samples (offset_trimmed) | 3 mV | 1.14 mV | ff_hot, sample 20 | schematic | met |
+| offset before trim, 60 samples (offset_untrimmed) | printed | 0.07 to 22.3 mV | all corners | schematic | stretch |
+| supply power, 1.8 V, 10 MHz, controller as kit cells (power) | 400 uW | 289.4 uW | tt | extracted quad | met |
+| 1% resolution (resolution_1pct) | 1% | 0.3% | tt | extracted quad | stretch, met |
+| bit errors at 15 MHz (decode_15mhz) | 0 bits | 0 | tt | extracted quad | stretch, met |
+| integrator threshold shift with the preamp and trim DAC as load (charge_ratio) | 0.2% | 0.124% | ss_cold | schematic | met |
+| offset after the trim search, every sample (trim_residual) | 1.5 mV | 0.92 mV | tt, sample 1 | schematic | met |
+| trim DAC steps that do not fall, every sample (trim_monotonic) | 0 | 0 | all corners | schematic | met |
+| trim range less 1.2 times the worst untrimmed offset, each corner (goal trim_range_margin_mv) | at least 0 | 3.01 mV | ss_cold (22.14 against 19.13 mV) | schematic | met |
+| Schmitt pulse-width distortion (schmitt_width_error) | ±0.3% | 0.069% | ff_hot | schematic | met |
+| Schmitt width error under mismatch, mean ± 3 sigma of 20 samples (schmitt_width_mismatch) | ±0.6% | −0.34 to 0.46% | tt | schematic | met |
+| bit errors, four mismatch samples of the whole decoder (decode_mismatch) | 0 bits | 0 | tt, 10 MHz | extracted quad | met |
+| bit errors with the controller 10 ns late (decode_control_delay) | 0 bits | 0 | tt | extracted quad | met |
+| highest capacitor voltage from reset release (capacitor_headroom) | 600 mV | 549.3 mV | ff_hot, 9 MHz | extracted quad | met |
+| bit errors of the kit-cell controller run (power_run_decode) | 0 bits | 0 | tt | extracted quad | met |
+| quad alone, bit errors at 4% either way (quad_decode_4pct) | 0 bits | 0 | tt, ss_cold, ff_hot at 9 and 11 MHz | extracted quad | met |
+| quad alone, 50% boundary shift of slice 0 (quad_boundary_shift) | 0.2% | −0.108% | tt, 9 MHz (−0.012 to −0.108% over the six points) | extracted quad | met |
+| model resolution, model agreement | | not built | | | pending |
+| controller bench around the model, reset test | | not built | | | pending |
+| controller flow violations, setup and hold slack | | not built | | | pending |
 
-| row | limit | worst | where | status |
+Both planted faults were caught in that run. The capsw fault (C2 of two units) moved charge_ratio to 24.6%. The layout fault quad_c1_unit_open (one C1 unit of each slice left on a net of its own) gave 4 bit errors out of 8 decisions in quad_decode_4pct at each of the six corner and frequency points.
+
+The resolution search (discrim/resolution.py) runs 0.3, 0.5, 1.0 and 2.0% in one round of four decode runs. Where a point below the smallest clean one has errors and lies more than 0.2% under it, a second round runs up to four 0.1% steps between them. If 2.0% has errors, the first round is 3.0 to 4.5% instead. In that run all four points decoded without error, so 0.3% is the lowest point that the search tries and not the circuit's boundary.
+
+The analog share of the supply power in the same run's decode runs (`analog_power_uw`) is 261.1 uW at tt and 10 MHz (259.8 to 263.0 uW over the four mismatch samples), 256.5 and 265.9 uW at tt and 9 and 11 MHz, 202.9 to 210.5 uW at ss_cold and 327.3 to 339.1 uW at ff_hot.
+
+Outside CI, the crossings of the corners are in the note "Crossings outside CI". Two cases there are open and listed in signoff/pending: the Schmitt width error at ff, 1.62 V and 85 C (0.547%), and the trim range and residual at ff, 1.98 V and 85 C with res and cap high. Both were run on the schematic, before the quad was drawn.
+
+Wall times of the runs in that clean-clone run, from each run folder's first and last file times. Each run is one ngspice thread. The machine's 8 cores were shared by the two configurations (the quad's with 2 cores beside the decoder's), and the resolution command runs its four points at once:
+
+| bench | what one run is | runs | time of one run | sum |
 |---|---|---|---|---|
-| bit errors, 10 MHz, 4% deviation (decode_typ) | 0 bits | 0 | tt | met |
-| bit errors, 9 and 11 MHz, 4% deviation (decode_4pct) | 0 bits | 0 | tt, ss_cold, ff_hot | met |
-| first valid bit after reset release (first_bit) | 10 us | 3.58 us | ss_cold, 9 MHz | met |
-| smallest error-free deviation (resolution) | 2% | 0.6% | tt | met; the search's lowest point, see below |
-| offset after calibration, worst of 20 samples (offset_trimmed) | 3 mV | 0.98 mV | ff_hot, sample 5 | met |
-| offset before trim, 60 samples (offset_untrimmed) | printed | 0.0003 to 20.9 mV | all corners | stretch |
-| supply power, 1.8 V, 10 MHz, controller as kit cells (power) | 400 uW | 254.8 uW | tt | met |
-| 1% resolution (resolution_1pct) | 1% | 0.6% | tt | stretch, met |
-| bit errors at 15 MHz (decode_15mhz) | 0 bits | 0 | tt | stretch, met |
-| integrator threshold shift with the preamp and trim DAC as load (charge_ratio) | 0.2% | 0.111% | ss_cold | met |
-| offset after the trim search, every sample (trim_residual) | 1.5 mV | 0.86 mV | tt, sample 5 | met |
-| trim DAC steps that do not fall, every sample (trim_monotonic) | 0 | 0 | all corners | met |
-| trim range less 1.2 times the worst untrimmed offset, each corner (goal trim_range_margin_mv) | at least 0 | 2.56 mV | ss_cold (22.14 against 16.32 mV) | met |
-| Schmitt pulse-width distortion (schmitt_width_error) | ±0.3% | 0.066% | ff_hot | met |
-| Schmitt width error under mismatch, mean ± 3 sigma of 20 samples (schmitt_width_mismatch) | ±0.6% | −0.34 to 0.45% | tt | met |
-| bit errors, four mismatch samples of the whole decoder (decode_mismatch) | 0 bits | 0 | tt, 10 MHz | met |
-| bit errors with the controller 10 ns late (decode_control_delay) | 0 bits | 0 | tt | met |
-| highest capacitor voltage from reset release (capacitor_headroom) | 600 mV | 587.8 mV | ff_hot, 9 MHz | met |
-| bit errors of the kit-cell controller run (power_run_decode) | 0 bits | 0 | tt | met |
-| model resolution, model agreement | | not built | | pending |
-| controller bench around the model, reset test | | not built | | pending |
-| controller flow violations, setup and hold slack | | not built | | pending |
+| decode | one corner and frequency, 71 periods at a 0.5 ns step, extracted quad | 13 | 18 to 35 min | 356 min |
+| resolution | four decode runs at tt and 10 MHz, at once | 4 | 34 min | 135 min |
+| power | 50 periods with the controller as kit cells at transistor level | 1 | 33 min | 33 min |
+| offset | one mismatch sample | 60 | 0.6 to 1.7 min | 61 min |
+| quad | the quad alone, 11.6 periods | 6 (and 6 under the layout fault) | 5.3 to 5.9 min | 34 min |
+| ratio | one slice's integrators, two rounds of four periods | 3 | 2.4 to 2.5 min | 7 min |
+| schmitt | a few periods of schmitt_edge | 23 | 0.3 to 0.5 min | 8 min |
 
-The resolution search (discrim/resolution.py) runs 0.3, 0.5, 1.0 and 2.0% in one round of four decode runs. Where a point below the smallest clean one has errors and lies more than 0.2% under it, a second round runs up to four 0.1% steps between them (with 3.0 to 4.5% as the first round if 2.0% has errors). A clean first round therefore reports 0.3%, which is the lowest point that the search tries and not the circuit's boundary.
-
-The analog share of the supply power, from the co-simulated decode runs (`analog_power_uw`), is 226 uW at tt and 10 MHz (214 to 225 uW over the four mismatch samples), 178 to 180 uW at ss_cold and 289 to 292 uW at ff_hot.
-
-Outside CI, the crossings of the corners are in the note "Crossings outside CI". Two cases there are open and listed in signoff/pending: the Schmitt width error at ff, 1.62 V and 85 C (0.547%), and the trim range and residual at ff, 1.98 V and 85 C with res and cap high.
-
-Times of single runs on one thread, each from a `signoff sim` of that bench on this machine, with the other runs named beside it:
-
-| bench | what one run is | time |
-|---|---|---|
-| decode | one corner and frequency, 71 periods at a 0.5 ns step | about 13 min (from ten periods in 112 s beside one other run); 19 to 21 min of wall time beside seven other runs; 25 to 27 min inside the whole run |
-| decode, 0.1 ns step | the same at the finer step, outside CI | about 50 min beside other runs |
-| resolution | eight decode runs, four at a time | 52 min of wall time inside the whole run |
-| power | 50 periods with the controller as kit cells at transistor level | 35 min of wall time beside six other runs; 34 min at the end of the whole run |
-| offset | one mismatch sample | 46 s (tt, beside three other samples) |
-| schmitt | a few periods of schmitt_edge | 18 s (tt, alone) |
-| ratio | one slice's integrators, two rounds of four periods | 92 s (tt, alone) |
-
-The whole `signoff run` in that clean clone took 76 minutes on 8 cores, against the 45 minutes aimed at. A decode run outside CI at a 0.1 ns step shared the machine for its first 48 minutes, so the figure is somewhat high, but the run is over the aim without it: the six-bit trim DACs, the switched preamp and the larger schmitt_edge made each decode run more than twice as long as at the last landing (5.7 min), and the power run starts only after the decode points and the 60 offset samples. This is listed in signoff/pending.
+The whole `.ci/run` in that clean clone took 4739 s (79 minutes) on 8 cores, against the 45 minutes aimed at. No other simulation ran on the machine during that run. The power run started only after 43 minutes, once the decode points were under way, and it was the last run to end. The run times above are stretched by sharing: the two configurations and the resolution command's four points put more threads than cores on the machine. A decode run alone takes about 13 minutes. At that figure the runs still add up to about 6 core-hours, so 45 minutes would need near-perfect packing on 8 cores. This is listed in signoff/pending.
 
 ## Running it
 

@@ -6,7 +6,7 @@ On the first extracted quad, with the trim DACs at code 32, the quad bench decid
 
 ## Fix
 
-The preamp, the StrongARM and the hold latch are now drawn mirror-symmetric about one axis, with the c2out, outn, dp and op side to the left. The right half of each row holds the same devices drawn flipped, with the nets of the two sides exchanged. The StrongARM tail is split into two w = 2 halves at the ends of its row, so the cross-coupled devices meet at the axis, and the hold latch is a nor2 beside a mirrored nor2. The clock cells have a row of their own below the hold latch, and clkb rises on the axis. In every channel the two tracks of a pair lie next to each other between two quiet tracks (vss or vdd) that span the whole row, and the pair's risers stand at equal distances either side of the axis, beside their pins. op and on take the first tracks below their rows, so their stubs are short.
+The preamp, the StrongARM and the hold latch are now drawn mirror-symmetric about one axis, with the c2out, outn, dp and op side to the left. The right half of each row holds the same devices drawn flipped, with the nets of the two sides exchanged. The StrongARM tail is split into two w = 2 halves at the ends of its row, so the cross-coupled devices meet at the axis, and the hold latch was a nor2 beside a mirrored nor2 (since replaced by an inverter and a nand2 on each side, mirrored; see the note "Comparator threshold that followed the held decision"). The clock cells have a row of their own below the hold latch, and clkb rises on the axis. In every channel the two tracks of a pair lie next to each other between two quiet tracks (vss or vdd) that span the whole row, and the pair's risers stand at equal distances either side of the axis, beside their pins. op and on take the first tracks below their rows, so their stubs are short.
 
 The preamp pair and the StrongARM pair are now interleaved rather than common-centroid, because a common-centroid order cannot be mirrored with the two sides exchanged. A linear gradient across them is left to the trim. The load gates all sit on outn, the diode node, so outn keeps more capacitance to ground than outp, as the circuit requires.
 
