@@ -19,14 +19,19 @@ class MeasureError(Exception):
     pass
 
 
-def probe_forms(name):
-    """Header names that a probe can take, before and after its top-level cell is extracted.
+def flat_name(name):
+    """A probe's name once its top-level cell is extracted, or None where nothing changes.
 
     The extracted netlist is flat, so xquad.xslice0.c1 becomes xquad.xslice0_c1."""
-    forms = [name]
     top, _, inner = name.partition(".")
-    if "." in inner:
-        forms.append(f"{top}.{inner.replace('.', '_')}")
+    return f"{top}.{inner.replace('.', '_')}" if "." in inner else None
+
+
+def probe_forms(name):
+    """Header names that a probe can take, before and after its top-level cell is extracted."""
+    forms = [name]
+    if flat_name(name):
+        forms.append(flat_name(name))
     return {form for plain in forms for form in (plain, f"v({plain})")}
 
 

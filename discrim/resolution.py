@@ -85,17 +85,13 @@ def inline(text, root, depth=0):
 
 
 def flat_probes(text, netlist_text):
-    """Probe names in an extracted cell, which is flat: x1.x2.n becomes x1.x2_n when the netlist has x2_n."""
+    """Probes renamed for an extracted top-level cell, where the netlist holds the flat names."""
     nodes = set(re.findall(r"\S+", netlist_text.lower()))
 
     def rename(match):
-        parts = match.group(1).split(".")
-        if len(parts) < 3:
-            return match.group(0)
-        for cut in range(1, len(parts) - 1):
-            tail = "_".join(parts[cut:])
-            if tail.lower() in nodes:
-                return f"v({'.'.join(parts[:cut])}.{tail})"
+        flat = decode.flat_name(match.group(1))
+        if flat and flat.partition(".")[2].lower() in nodes:
+            return f"v({flat})"
         return match.group(0)
 
     return re.sub(r"v\(([A-Za-z0-9_.]+)\)", rename, text)
