@@ -196,6 +196,7 @@ let range_v = min(thdc[0] - thzero, thzero - thdc[63])
 let untrimmed = thzero + thfinal - thdc[code]
 
 let untrimmed_mv = 1e3*abs(untrimmed)
+let untrimmed_signed_mv = 1e3*untrimmed
 let trimmed_mv = 1e3*abs(thfinal)
 let lsb_mv = 1e3*(thdc[0] - thdc[63])/63
 let step_max_mv = 1e3*stepmax
@@ -212,5 +213,6 @@ echo "decide_ns = $&decide_ns"
 echo "undecided = $&undecided"
 echo "untrimmed_mv = $&untrimmed_mv"
 echo "trimmed_mv = $&trimmed_mv"
+echo "untrimmed_signed_mv = $&untrimmed_signed_mv"
 .endc
 .end
