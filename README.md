@@ -26,6 +26,9 @@ The quad (four slices with their branches, capacitor rows, switches and window l
 
 Every decoder bench in signoff/discriminator.toml (decode, power and the resolution command) simulates the extracted quad, with schmitt_edge, bias, the trim DACs and the controller as schematic. The quad's own configuration, signoff/quad.toml, judges its DRC, LVS and extraction, the quad bench at the three corners, and one planted layout fault.
 
+The flow command (discrim/flow.py with flow/config.mk) takes the controller through the kit's OpenROAD flow on sky130hd at an 80 ns ef period, in about two minutes on two cores.
+It prints the route, KLayout DRC and antenna violations of the routed block and the worst setup and hold slack at the slow and fast Liberty corners with a 5% derate.
+
 ## Results
 
 All figures below come from `make test`, run by `.ci/run` in a clean clone of commit aaef39d on 2026-12-23 with an empty HOME. The whole run exited 0. `signoff run signoff/quad.toml` ended in `SIGNOFF PASS`. `signoff run signoff/discriminator.toml` ended in `SIGNOFF OPEN`: nothing in it is signed off, and the rows listed in signoff/pending are open. The lock check had no ../shared/lock in the clean clone, so it printed N/A there. `signoff lock` in the project passes. The column "view" says what was simulated. "extracted quad" means the drawn and extracted quad with the other blocks as schematic. "schematic" means hand-written netlists only.
@@ -105,6 +108,7 @@ The crossings of the corners (slow transistors at low supply against low passive
 | rtl/ | the controller, its co-simulation wrapper and its testbench |
 | benches/ | ngspice testbenches (decode, power, offset, schmitt, ratio) |
 | discrim/ | measurement code: stimulus, bit errors, resolution search |
+| flow/ | the controller's OpenROAD configuration, SDC and post-CTS step |
 | sizing/ | gm/ID and delay table generator |
 | scripts/ | the controller's kit-cell netlist generator |
 | signoff/ | the configuration, the locked limits and the pending list |
