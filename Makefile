@@ -2,7 +2,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG := signoff/discriminator.toml
 
-.PHONY: all tables stimulus rtl layout test deps pytest logic-test signoff clean
+.PHONY: all tables stimulus rtl layout test deps plot-deps pytest logic-test signoff sweeps clean
 
 all: tables stimulus rtl
 
@@ -26,6 +26,9 @@ test: pytest logic-test signoff
 
 deps:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check pytest gdstk
+
+plot-deps:
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check matplotlib
 
 pytest: all deps
 	$(PYTHON) -m pytest -q tests
@@ -55,6 +58,12 @@ signoff: all layout
 
 doc/quad-layout.png: build/layout/quad.gds scripts/layout_png.py
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/quad.gds --cell quad --out $@ --width 1000
+
+# error rate against deviation on the model, outside CI
+RUN ?= commit $(shell git rev-parse --short HEAD) of $(shell date -u +%Y-%m-%d)
+
+sweeps: all plot-deps
+	$(PYTHON) scripts/sweeps.py --run "$(RUN)"
 
 clean:
 	rm -rf build

@@ -1,6 +1,7 @@
 """Model parameters from the block benches at one corner, then the model's resolution search."""
 
 import argparse
+import math
 import os
 import re
 import subprocess
@@ -33,9 +34,12 @@ def figures(text):
             continue
         name, value = match.groups()
         try:
-            found[name] = float(value)
+            number = float(value)
         except ValueError as error:
             raise MeasureError(f"figure {name} has no number: {value}") from error
+        if not math.isfinite(number):
+            raise MeasureError(f"figure {name} is {value}")
+        found[name] = number
     return found
 
 
