@@ -63,3 +63,15 @@ One nominal run at tt (`signoff sim signoff/discriminator.toml offset --corner t
 The code sweep was written as one dc analysis of a single code source, with the six bits as behavioural sources that follow it, so that each code starts from the last one's solution. It printed every figure to the last digit, but took 8.4 s: 49 of the 64 codes still needed dynamic gmin stepping (17646 Newton iterations), and 12 did so even with the servo open, so the cost is the trim DAC's convergence and not a fresh start at every code.
 
 A step of 0.1 ns in place of 0.02 ns in the decision transients took a third off each sample (28 s against 43 s of CPU time on average at ff_hot). Over six samples at tt (nominal and seeds 1 to 5) and eight at ff_hot (seeds 1 to 8), it moved trimmed_mv by 0.03 mV in one sample at tt and by 0.13 mV in two at ff_hot, and at ff_hot seed 8 the search ended on code 19 instead of 18 (trimmed 0.02 against 0.83 mV). The search's decisions thus depend on the step, as they did on the tolerance (the note "Trim DAC range, monotonicity and residual"). A 0.1 ns step in the two 62 ns transients alone leaves the code and offsets alone, but it moved decide_ns by up to 12% and saved no time that could be told from the spread between runs.
+
+## Attempts at the CI time
+
+The whole CI is aimed at 45 minutes on 8 cores. Three changes were made for it, each kept, and each run was followed by a whole clean-clone CI.
+
+| attempt | change | whole CI |
+|---|---|---|
+| 1 | decode and power decks at `tran 0.5n` with the default tolerances, in place of 0.1 ns and reltol 1e-4 | no decode run finished within its 12 minutes before it |
+| 2 | KLU, and each group of trim DAC units that switches together one instance with m and mult | 76 minutes for the whole `signoff run` named in the profile above |
+| 3 | a resolution search of four decode runs in one round, in place of eight in two | 73.5 minutes (commit a200a41), 79 minutes (commit aaef39d, with the layout fault's six quad runs added) |
+
+The solver options in the table above (xtrtol, bypass, gear) were tried and not taken, because they moved the calibration codes or the capacitor voltages. What remains is set by the count of decode runs that the rows need (13 single runs and the resolution's four, each about 13 minutes alone, 18 to 35 minutes when sharing the machine). At their lone times they add up to about 6 core-hours, which even perfect packing spreads over 45 minutes on 8 cores. The row ci_time therefore stays listed as unmet with 73.5 minutes as its best figure, until a decode deck of fewer devices or fewer periods is shown to give the same figures.
