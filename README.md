@@ -54,7 +54,7 @@ All figures below come from `make test`, run by `.ci/run` in a clean clone of co
 | quad alone, bit errors at 4% either way (quad_decode_4pct) | 0 bits | 0 | tt, ss_cold, ff_hot at 9 and 11 MHz | extracted quad | met |
 | quad alone, 50% boundary shift of slice 0 (quad_boundary_shift) | 0.2% | −0.108% | tt, 9 MHz (−0.012 to −0.108% over the six points) | extracted quad | met |
 | model resolution, model agreement | | not built | | | pending |
-| controller bench around the model, reset test | | not built | | | pending |
+| controller bench around the model, reset test (logic_bench, logic_reset) | 0 failed checks, 0 unknown outputs | 0 of 31200, 0 of 1544 samples | 9 and 11 MHz, no corners | model and controller RTL in Icarus | met in `signoff sim`, added after that run |
 | controller flow violations, setup and hold slack | | not built | | | pending |
 
 Both planted faults were caught in that run. The capsw fault (C2 of two units) moved charge_ratio to 24.6%. The layout fault quad_c1_unit_open (one C1 unit of each slice left on a net of its own) gave 4 bit errors out of 8 decisions in quad_decode_4pct at each of the six corner and frequency points.
@@ -103,6 +103,7 @@ The crossings of the corners (slow transistors at low supply against low passive
 |---|---|
 | circuits/ | one SPICE subcircuit per block, leaf cells and the slice, quad and decoder levels |
 | rtl/ | the controller, its co-simulation wrapper and its testbench |
+| model/ | the real-number SystemVerilog model of the decoder, its decode testbench, the logic bench and the reset test |
 | benches/ | ngspice testbenches (decode, power, offset, schmitt, ratio) |
 | discrim/ | measurement code: stimulus, bit errors, resolution search |
 | sizing/ | gm/ID and delay table generator |

@@ -69,3 +69,30 @@ Bits are counted as in the decode bench. The bit of pulse n is strobed at the ri
 | `first_bit_us` | us | from reset release to the first strobe |
 
 A run in which no strobe follows the release prints the bit counts and the trim figures, then stops with `$fatal`, so its exit status is 1.
+
+## Logic bench and reset test
+
+The bench `logic` in signoff/discriminator.toml runs `python3 -m discrim.logic`, which compiles model/tb/logic_tb.sv and model/tb/reset_tb.sv with the model and the controller into $SIGNOFF_DIR and runs them with vvp. The model parameters, the frequencies and the offset sets are read from tests/cases/logic/logic.toml. Noise is 0 in every run, because the code checks expect the exact result of the search.
+
+logic_tb runs once for each offset set at each frequency, at a deviation of 4%. The input is the alternating lead of the decode bench followed by a whole PRBS7 period (127 bits) and 4 trail bits. rst_n is released at 3.3·T, asserted again at 100.2·T and released at 101.42·T, so calibration and decoding are checked twice. After every ef the bench checks the following.
+
+| check | rule |
+|---|---|
+| roles | p, s, c and r are one-hot for every slice. Slice j enters P at the (3 + j)th ef after release and then steps through P, S, C and R. |
+| hand-over | cal opens at the 29th ef. The slice that leaves P there is shown R in place of S and then of C. |
+| trim codes | at the 29th ef, −lsb < offset + lsb·(code − 32) ≤ 0 for an offset inside the DAC range, code 0 above it and code 63 below it. The codes do not move afterwards. |
+| valid | valid rises at the 32nd ef, with the decision of the slice that entered P as cal opened, and stays high. |
+| reset state | while rst_n is low every slice is in R, cal is high, every code is 32, and data and valid are low. |
+
+At every rising edge of strobe the bench checks that strobe rose with d, that data has been stable for at least 30 ns, and that data is the bit of the pulse two periods earlier. Data must not change within 40 ns after a strobe, valid must not change while d is high, and every period after the first valid bit holds exactly one strobe.
+
+reset_tb drives alternating bits at 4% and asserts and releases rst_n at seven points that are not synchronous with ef. These include a release on a falling edge during calibration, a 3 ns pulse across an ef, an assertion at an ef at the cal hand-over, releases 1 ps before and after an ef during data, and a 50 ps glitch. At every ef after a release, both at its rising edge and 0.5 ns later, it counts the controller outputs and the decoder outputs data, valid and strobe that are x or z. The count uses a reduction xor compared with 1'bx, because `$isunknown` is wrong in Icarus 13 for operands wider than 32 bits.
+
+| printed figure | meaning |
+|---|---|
+| `checks` | checks made by logic_tb over every run |
+| `failures` | failed checks over every run, held at 0 by the row logic_bench |
+| `reset_samples` | samples taken by reset_tb |
+| `unknown_outputs` | unknown output values found by reset_tb, held at 0 by the row logic_reset |
+
+The command exits with 1 when a bench does not compile, a run exits with an error or exceeds 120 s, a summary line is missing, repeated or not a count, or a run makes no check.
