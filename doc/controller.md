@@ -47,9 +47,9 @@ A decision is used for data only when its slice entered P with cal already open.
 | 1, 2 | reset synchroniser |
 | 3 to 6 | slices 0 to 3 enter P |
 | 6 to 29 | calibration decisions, slice j at edges 6 + j + 4i (i = 0 to 5) |
-| 29 | cal opens, slice 2 is held in R in place of S |
+| 29 | cal opens, slice 1 is held in R in place of S |
 | 30, 31 | decisions of slices 0 and 1 dropped |
-| 32 | first valid bit (slice 2's first window after its hand-over) |
+| 32 | first valid bit (slice 2, the first slice to enter P after cal opened) |
 
 The first valid bit therefore comes 31 to 32 periods after reset release, depending on where in the period the release falls. That is at most 3.6 us at 9 MHz, against the specification's 10 us.
 
