@@ -75,8 +75,9 @@ module slice #(
         c1_joined = 1'b0;
     end
 
+    // zero trim current lies halfway between codes 31 and 32, as in the offset bench
     always @(trim)
-        residual_mv = offset_mv + lsb_mv * ($itor(trim) - 32.0);
+        residual_mv = offset_mv + lsb_mv * ($itor(trim) - 31.5);
 
     // P and S: window edges
     always @(posedge er) begin

@@ -130,11 +130,11 @@ module logic_tb;
         real offset, lsb, residual;
         offset = offset_of(j);
         lsb = lsb_of(j);
-        residual = offset + lsb * ($itor(trim[j]) - 32.0);
-        if (offset - 32.0 * lsb > 0.0)
+        residual = offset + lsb * ($itor(trim[j]) - 31.5);
+        if (offset - 31.5 * lsb > 0.0)
             check(trim[j] == 6'd0,
                   $sformatf("slice %0d code %0d, offset %.3f mV above the range needs 0", j, trim[j], offset));
-        else if (offset + 31.0 * lsb <= 0.0)
+        else if (offset + 31.5 * lsb <= 0.0)
             check(trim[j] == 6'd63,
                   $sformatf("slice %0d code %0d, offset %.3f mV below the range needs 63", j, trim[j], offset));
         else

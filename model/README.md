@@ -24,13 +24,13 @@ T is the time between the two rising edges and t_high the high time of d that fo
 
 so the boundary between a 0 and a 1 lies at (50 + ratio_shift_pct)% of the period. The comparator input, in mV, is
 
-    x = 1000·(V2 − V1) + offset_j + lsb·(code_j − 32) + n
+    x = 1000·(V2 − V1) + offset_j + lsb·(code_j − 31.5) + n
 
-where code_j is slice j's trim code from the controller and n is a fresh Gaussian sample of rms noise_mv at every decision. Each slice draws its own sequence from the seed, so a run is repeated exactly by the same plusargs.
+where code_j is slice j's trim code from the controller (the trim current is zero halfway between codes 31 and 32, as in the offset bench) and n is a fresh Gaussian sample of rms noise_mv at every decision. Each slice draws its own sequence from the seed, so a run is repeated exactly by the same plusargs.
 
 While cal is high C1 and C2 are joined, so V2 = V1 and only the offset term decides. A C2 window that follows a joined C1 window after cal has opened starts from V1 and ends near slope·(C1/C2)·t_high above it, as the hand-over slice of the circuit would. The controller holds that slice in R, so the case appears only with a faulty controller.
 
-The controller reads cmp at ef. A decision of 1 clears the trim bit under test, and a higher code raises x, so the search drives offset_j + lsb·(code_j − 32) toward zero. It keeps the highest code that still decides 0, and the residual therefore lies between −lsb and 0 wherever the offset is inside the trim range.
+The controller reads cmp at ef. A decision of 1 clears the trim bit under test, and a higher code raises x, so the search drives offset_j + lsb·(code_j − 31.5) toward zero. It keeps the highest code that still decides 0, and the residual therefore lies between −lsb and 0 wherever the offset is inside the trim range.
 
 ## Parameters
 
@@ -65,7 +65,7 @@ Bits are counted as in the decode bench. The bit of pulse n is strobed at the ri
 | `bits_checked` | bits | bits in the checked range |
 | `wrong_bits`, `missing_bits`, `extra_bits` | bits | the parts of bit_errors |
 | `trim_code0` to `trim_code3` | | trim code of each slice at the end of the run |
-| `residual0_mv` to `residual3_mv` | mV | offset + lsb·(code − 32) of each slice |
+| `residual0_mv` to `residual3_mv` | mV | offset + lsb·(code − 31.5) of each slice |
 | `first_bit_us` | us | from reset release to the first strobe |
 
 A run in which no strobe follows the release prints the bit counts and the trim figures, then stops with `$fatal`, so its exit status is 1.
@@ -80,7 +80,7 @@ logic_tb runs once for each offset set at each frequency, at a deviation of 4%. 
 |---|---|
 | roles | p, s, c and r are one-hot for every slice. Slice j enters P at the (3 + j)th ef after release and then steps through P, S, C and R. |
 | hand-over | cal opens at the 29th ef. The slice that leaves P there is shown R in place of S and then of C. |
-| trim codes | at the 29th ef, −lsb < offset + lsb·(code − 32) ≤ 0 for an offset inside the DAC range, code 0 above it and code 63 below it. The codes do not move afterwards. |
+| trim codes | at the 29th ef, −lsb < offset + lsb·(code − 31.5) ≤ 0 for an offset inside the DAC range, code 0 above it and code 63 below it. The codes do not move afterwards. |
 | valid | valid rises at the 32nd ef, with the decision of the slice that entered P as cal opened, and stays high. |
 | reset state | while rst_n is low every slice is in R, cal is high, every code is 32, and data and valid are low. |
 
