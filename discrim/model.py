@@ -122,7 +122,7 @@ def compile_model(folder, root):
 def run_model(vvp, folder, params, alpha, frequency, extra=()):
     """One decode run of the model; returns its printed figures."""
     folder.mkdir(parents=True, exist_ok=True)
-    command = ["vvp", "-n", str(vvp), *plusargs(params), f"+freq_hz={frequency:.6g}", f"+alpha_pct={alpha}", *extra]
+    command = ["vvp", "-n", str(Path(vvp).resolve()), *plusargs(params), f"+freq_hz={frequency:.6g}", f"+alpha_pct={alpha}", *extra]
     try:
         result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=60 * VVP_MINUTES)
     except subprocess.TimeoutExpired as error:
