@@ -56,6 +56,7 @@ def plot(rows, path, caption):
         axes.semilogy([p[0] for p in points], [p[1] for p in points], marker="o", markersize=3, label=corner)
     axes.axhline(floor, color="grey", linewidth=0.8, linestyle=":")
     axes.text(3.0, floor * 1.3, "one error in the run", ha="right", fontsize=7, color="grey")
+    axes.text(3.0, floor / 2 * 1.3, "points without an error are drawn here", ha="right", fontsize=7, color="grey")
     axes.set_xlabel("deviation from 50% duty (% of the period)")
     axes.set_ylabel("bit error rate")
     axes.set_ylim(floor / 3, 1)
