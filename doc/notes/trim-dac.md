@@ -22,6 +22,10 @@ From `signoff sim signoff/discriminator.toml offset --corner tt,ss_cold,ff_hot -
 
 The narrowest margin of range over 1.2 times the worst untrimmed offset is 2.6 mV, at ss_cold. The rows trim_residual (at most 1.5 mV) and trim_monotonic (no step that fails to fall) hold the last two columns in every sample at every corner, and the goal trim_range_margin_mv holds each corner's range against its own untrimmed offset. The nominal untrimmed offset, with no mismatch, is 3.1 mV at tt, 1.9 mV at ss_cold and 8.7 mV at ff_hot (`--samples 0`).
 
+## Rows that judged tt alone
+
+The paragraph above said that trim_residual and trim_monotonic hold every sample at every corner, but neither row listed its corners, and a row with samples is judged at the typical corner unless it lists them. The clean-clone run of f3f1691 wrote trim_residual and trim_monotonic for the 20 tt samples only, while the offset bench ran all 60 samples for offset_trimmed. In that run's logs every one of the 60 samples printed nonmonotonic_steps = 0, and the largest trimmed offset over them was 1.14 mV (ff_hot, sample 20), so both figures held at every corner, unjudged at two of them. Both rows now list tt, ss_cold and ff_hot, which the offset runs already cover.
+
 ## Run time
 
 The six-bit DAC has 63 unit devices, and the first netlist wrote each as its own instance. Four DACs then made the whole-decoder deck about 40% slower (ten periods at tt: 162 s against 116 s with the five-bit DAC). Each group of units that always switches together (the binary groups of 1, 2 and 4 and the seven segments of 8), and the seven-unit diode and four-unit PMOS diode, is now one instance with m = n and mult = n. ngspice multiplies the device by m, and the kit divides the threshold draw by the square root of mult, which is the spread of n independent units in parallel. The nominal offset run at tt printed the same code, LSB, range and offsets to every digit as with the units written out, and ten decode periods at tt took 112 s against 134 s run side by side. The mismatch draws differ from those of the netlist with the units written out, so the figures above come from a new run; an earlier run with the units written out (same seeds) gave a smallest range of 21.61 mV against 1.2 × 16.92 mV at ss_cold, and at most 0.95 mV trimmed.
