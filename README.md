@@ -35,7 +35,7 @@ The model command (discrim/model.py) runs the ratio, Schmitt, offset and noise b
 
 ## Results
 
-All figures below come from `make test`, run by `.ci/run` in a clean clone of commit f3f1691 on 2026-12-23 with an empty HOME. The whole run exited 0, and both `signoff run signoff/quad.toml` and `signoff run signoff/discriminator.toml` ended in `SIGNOFF PASS`. The rows listed in signoff/pending are the project's own open items (crossings run outside CI, the error flag, the drawn comparator's offset and the solver tolerance at ff_hot), which no sign-off row judges. The lock check had no ../shared/lock in the clean clone, so it printed N/A there. `signoff lock` in the project passes. The column "view" says what was simulated. "extracted quad" means the drawn and extracted quad with the other blocks as schematic. "schematic" means hand-written netlists only. The datasheet's electrical characteristics give the least, typical and greatest figure of every row from the same run.
+All figures below come from `make test`, run by `.ci/run` in a clean clone of commit c51f41e on 2026-12-23 with an empty HOME. The whole run exited 0, and both `signoff run signoff/quad.toml` and `signoff run signoff/discriminator.toml` ended in `SIGNOFF PASS`. The rows listed in signoff/pending are the project's own open items (crossings run outside CI, the error flag, the drawn comparator's offset and the solver tolerance at ff_hot), which no sign-off row judges. The lock check had no ../shared/lock in the clean clone, so it printed N/A there. `signoff lock` in the project passes. The column "view" says what was simulated. "extracted quad" means the drawn and extracted quad with the other blocks as schematic. "schematic" means hand-written netlists only. The datasheet's electrical characteristics give the least, typical and greatest figure of every row from the same run.
 
 | row | limit | worst | where | view | status |
 |---|---|---|---|---|---|
@@ -56,8 +56,8 @@ All figures below come from `make test`, run by `.ci/run` in a clean clone of co
 | 1% resolution (resolution_1pct) | 1% | 0.3% | tt | extracted quad | stretch, met |
 | bit errors at 15 MHz (decode_15mhz) | 0 bits | 0 | tt | extracted quad | stretch, met |
 | integrator threshold shift with the preamp and trim DAC as load (charge_ratio) | 0.2% | 0.124% | ss_cold | schematic | met |
-| offset after the trim search, every sample (trim_residual) | 1.5 mV | 0.92 mV | tt, sample 1 | schematic | met |
-| trim DAC steps that do not fall, every sample (trim_monotonic) | 0 | 0 | all corners | schematic | met |
+| offset after the trim search, every sample at each corner (trim_residual) | 1.5 mV | 1.14 mV | ff_hot, sample 20 | schematic | met |
+| trim DAC steps that do not fall, every sample at each corner (trim_monotonic) | 0 | 0 | all corners, 60 samples | schematic | met |
 | trim range less 1.2 times the worst untrimmed offset, each corner (goal trim_range_margin_mv) | at least 0 | 3.01 mV | ss_cold (22.14 against 19.13 mV) | schematic | met |
 | Schmitt pulse-width distortion (schmitt_width_error) | ±0.3% | 0.069% | ff_hot | schematic | met |
 | Schmitt width error under mismatch, mean ± 3 sigma of 20 samples (schmitt_width_mismatch) | ±0.6% | −0.34 to 0.46% | tt | schematic | met |
@@ -89,19 +89,19 @@ Wall times of the runs in that clean-clone run, from each run folder's first and
 
 | bench | what one run is | runs | time of one run | sum |
 |---|---|---|---|---|
-| decode | one corner and frequency, 71 periods at a 0.5 ns step, extracted quad | 13 | 9.7 to 17.8 min | 182 min |
-| resolution | four decode runs at tt and 10 MHz, at once | 4 | 16.7 to 17.6 min | 69 min |
-| power | 50 periods with the controller as kit cells at transistor level | 1 | 20.6 min | 21 min |
-| offset | one mismatch sample | 60 | 0.3 to 0.6 min | 24 min |
-| quad | the quad alone, 11.6 periods | 6 (and 6 under the layout fault) | 2.6 to 3.4 min | 18 min (and 8.7 min for the fault) |
-| ratio | one slice's integrators, two rounds of four periods | 3 | 0.9 to 1.0 min | 3 min |
+| decode | one corner and frequency, 71 periods at a 0.5 ns step, extracted quad | 13 | 10.0 to 19.2 min | 193 min |
+| resolution | four decode runs at tt and 10 MHz, at once | 4 | 18.2 to 18.8 min | 74 min |
+| power | 50 periods with the controller as kit cells at transistor level | 1 | 20.3 min | 20 min |
+| offset | one mismatch sample | 60 | 0.3 to 0.5 min | 23 min |
+| quad | the quad alone, 11.6 periods | 6 (and 6 under the layout fault) | 2.9 to 3.5 min | 19 min (and 9.4 min for the fault) |
+| ratio | one slice's integrators, two rounds of four periods | 3 | 1.0 min | 3 min |
 | schmitt | a few periods of schmitt_edge | 23 | 0.2 min | 4 min |
 | model | ratio, Schmitt, offset and noise benches at tt, then the model's resolution search in Icarus | 1 | 1.0 min | 1 min |
-| flow | the controller through OpenROAD | 1 | 2.0 min | 2 min |
+| flow | the controller through OpenROAD | 1 | 1.9 min | 2 min |
 | logic | the logic bench and the reset test in Icarus | 1 | under 0.1 min | under 0.1 min |
-| faults (decoder) | the capsw, Schmitt and controller faults, each on its target row | 3 | | 1.6 min in all |
+| faults (decoder) | the capsw, Schmitt and controller faults, each on its target row | 3 | | 1.8 min in all |
 
-The whole `.ci/run` in that clean clone took 2611 s (43.5 minutes) on 8 cores, against 45 minutes. No other simulation ran on the machine during that run. The same benches took 79 minutes in the clean-clone run of aaef39d, with decode runs of 18 to 35 minutes, ratio runs of 2.4 to 2.5 minutes and the power run 33 minutes. Between the two runs no circuit, solver setting or step changed, and the only deck change is two lines that the offset deck prints; the commits add the model, logic and flow commands and documents. Every kind of run here took between a third and two thirds of its time in the earlier run, so the limit was met with 1.5 minutes to spare because the machine ran the same work faster that day, not because the design's runs were shortened. The row ci_time has left signoff/pending on that run. The earlier days' 73.5 and 79 minutes stay in the note "Whole-decoder run over its time limit" as the risk to that margin: on a day as slow as those, the same commit would miss 45 minutes again.
+The whole `.ci/run` in that clean clone took 2672 s (44.5 minutes) on 8 cores, against 45 minutes, and that of f3f1691, the same benches without the two trim rows' extra corners, 2611 s (43.5 minutes) earlier the same day. No other simulation ran on the machine during either run. The same benches took 79 minutes in the clean-clone run of aaef39d, with decode runs of 18 to 35 minutes, ratio runs of 2.4 to 2.5 minutes and the power run 33 minutes. Between aaef39d and c51f41e no circuit, solver setting or step changed, and the only deck change is two lines that the offset deck prints; the commits add the model, logic and flow commands, two rows' corners that the offset runs already covered, and documents. Every kind of run took between a third and two thirds of its time in the aaef39d run, so the limit was met, with 0.5 minutes to spare, because the machine ran the same work faster that day, not because the design's runs were shortened. The row ci_time has left signoff/pending on these two runs. The earlier days' 73.5 and 79 minutes stay in the note "Whole-decoder run over its time limit" as the risk to that margin: on a day as slow as those, the same commit would miss 45 minutes again.
 
 ## Error rate of the model
 

@@ -38,7 +38,7 @@ The characterisation corners are tt (1.8 V, 27 C), ss_cold (ss transistors, 1.62
 
 ## Electrical characteristics
 
-Every row of the sign-off configurations, from `make test` run by `.ci/run` in a clean clone of commit f3f1691 on 2026-12-23 (`signoff run signoff/discriminator.toml` and `signoff run signoff/quad.toml`, both SIGNOFF PASS). The table was written by scripts/datasheet_table.py from that run's build/signoff/*/spec/values.csv. min and max are over every corner, frequency and mismatch sample that the row runs, and typ is the figure at tt (a range where tt has several points or samples). "extracted quad" means the drawn and extracted quad with schmitt_edge, bias, the trim DACs and the controller as schematic; "schematic" means hand-written netlists only. The offset figures are magnitudes. The Schmitt figures are signed: positive where the window from er to ef is longer than the input pulse. Rows marked stretch are printed, or held to a target beyond the specification's, and do not decide the verdict.
+Every row of the sign-off configurations, from `make test` run by `.ci/run` in a clean clone of commit c51f41e on 2026-12-23 (`signoff run signoff/discriminator.toml` and `signoff run signoff/quad.toml`, both SIGNOFF PASS). The table was written by scripts/datasheet_table.py from that run's build/signoff/*/spec/values.csv. min and max are over every corner, frequency and mismatch sample that the row runs, and typ is the figure at tt (a range where tt has several points or samples). "extracted quad" means the drawn and extracted quad with schmitt_edge, bias, the trim DACs and the controller as schematic; "schematic" means hand-written netlists only. The offset figures are magnitudes. The Schmitt figures are signed: positive where the window from er to ef is longer than the input pulse. Rows marked stretch are printed, or held to a target beyond the specification's, and do not decide the verdict.
 
 | parameter | row | limit | min | typ (tt) | max | unit | corners | view |
 |---|---|---|---|---|---|---|---|---|
@@ -58,8 +58,8 @@ Every row of the sign-off configurations, from `make test` run by `.ci/run` in a
 | stretch: 1% resolution at typical | `resolution_1pct` | at most 1 | 0.3 | 0.3 | 0.3 | % | tt | extracted quad |
 | stretch: 32-bit pattern at 15 MHz and 4% deviation at typical | `decode_15mhz` | at most 0 | 0 | 0 | 0 | bits | tt | extracted quad |
 | threshold shift of one slice's integrators, loaded by its preamp, at 50% duty, as a share of the period | `charge_ratio` | at most 0.2 | 0.07113 | 0.09193 | 0.1237 | % | tt, ss_cold, ff_hot | schematic |
-| comparator offset after the trim search, every one of 20 fixed-seed samples, half the offset limit | `trim_residual` | at most 1.5 | 0.01562 | 0.01562 to 0.9219 | 0.9219 | mV | tt | schematic |
-| code steps of the trim DAC whose threshold does not fall, over all 63 steps of every sample | `trim_monotonic` | at most 0 | 0 | 0 | 0 | steps | tt | schematic |
+| comparator offset after the trim search, every one of 20 fixed-seed samples at each corner, half the offset limit | `trim_residual` | at most 1.5 | 0.01562 | 0.01562 to 0.9219 | 1.141 | mV | tt, ss_cold, ff_hot | schematic |
+| code steps of the trim DAC whose threshold does not fall, over all 63 steps of every sample at each corner | `trim_monotonic` | at most 0 | 0 | 0 | 0 | steps | tt, ss_cold, ff_hot | schematic |
 | trim range at tt, the smaller of its two signs, smallest of 20 fixed-seed samples (stretch) | `trim_range_tt` | at least 0 | 24.94 | 24.94 to 30.66 | 30.66 | mV | tt | schematic |
 | untrimmed offset at tt, largest of 20 fixed-seed samples; the 30 mV bar only makes the row print its largest sample (stretch) | `offset_untrimmed_tt` | at most 30 | 0.1698 | 0.1698 to 15.12 | 15.12 | mV | tt | schematic |
 | trim range at ss_cold, the smaller of its two signs, smallest of 20 fixed-seed samples (stretch) | `trim_range_ss_cold` | at least 0 | 22.14 |  | 27.51 | mV | ss_cold | schematic |
@@ -86,7 +86,7 @@ Every row of the sign-off configurations, from `make test` run by `.ci/run` in a
 
 ## Power
 
-Supply power at 1.8 V, tt and 10 MHz, with the controller simulated as kit cells at transistor level, is 289.4 uW against the 400 uW limit (power, extracted quad, the run of commit f3f1691 above). The analog share printed by the decode runs of the same run (analog_power_uw, everything but the controller) is:
+Supply power at 1.8 V, tt and 10 MHz, with the controller simulated as kit cells at transistor level, is 289.4 uW against the 400 uW limit (power, extracted quad, the run of commit c51f41e above). The analog share printed by the decode runs of the same run (analog_power_uw, everything but the controller) is:
 
 | corner | 9 MHz | 10 MHz | 11 MHz | unit |
 |---|---|---|---|---|
@@ -94,7 +94,7 @@ Supply power at 1.8 V, tt and 10 MHz, with the controller simulated as kit cells
 | ss_cold | 202.9 | | 210.5 | uW |
 | ff_hot | 327.3 | | 339.1 | uW |
 
-From 9 to 11 MHz the analog share at tt rises by 9.4 uW, about 4.7 uW a MHz, so a straight line through those two points leaves about 214 uW of the 261 uW at 10 MHz that does not scale with the input frequency: the branches, preamplifiers, trim DACs, bias and schmitt_edge are biased by design, and the latches, switches and edge logic draw their current with the input's edges. At 15 MHz (the stretch decode) the analog share is 284.7 uW.
+From 9 to 11 MHz the analog share at tt rises by 9.4 uW, about 4.7 uW a MHz, so a straight line through those two points leaves about 214 uW of the 261 uW at 10 MHz that does not scale with the input frequency: the branches, preamplifiers, trim DACs, bias and schmitt_edge are biased by design, and the latches, switches and edge logic draw their current with the input's edges. At 15 MHz (the stretch decode) the analog share is 284.7 uW, close to the 284.5 uW that the same line gives there.
 
 ## Layout
 

@@ -80,13 +80,13 @@ The solver options in the table above (xtrtol, bypass, gear) were tried and not 
 
 The clean-clone CI of commit f3f1691 (2026-12-23, after a restart of the machine) took 43.5 minutes on 8 cores, inside the 45. No deck, circuit, step or solver setting had changed since aaef39d: the commits between them add the model, logic and flow commands, documents, and two printed lines in the offset deck. Every kind of run was shorter by the same order in that run:
 
-| bench | aaef39d | f3f1691 |
-|---|---|---|
-| decode, one run | 18 to 35 min | 9.7 to 17.8 min |
-| resolution, each of four points | 34 min | 16.7 to 17.6 min |
-| power | 33 min | 20.6 min |
-| quad, one run | 5.3 to 5.9 min | 2.6 to 3.4 min |
-| ratio, one run | 2.4 to 2.5 min | 0.9 to 1.0 min |
-| whole CI | 79 min | 43.5 min |
+| bench | aaef39d | f3f1691 | c51f41e |
+|---|---|---|---|
+| decode, one run | 18 to 35 min | 9.7 to 17.8 min | 10.0 to 19.2 min |
+| resolution, each of four points | 34 min | 16.7 to 17.6 min | 18.2 to 18.8 min |
+| power | 33 min | 20.6 min | 20.3 min |
+| quad, one run | 5.3 to 5.9 min | 2.6 to 3.4 min | 2.9 to 3.5 min |
+| ratio, one run | 2.4 to 2.5 min | 0.9 to 1.0 min | 1.0 min |
+| whole CI | 79 min | 43.5 min | 44.5 min |
 
-The figures of the two runs agree (the same bit counts, first-bit times, powers and offsets), so the gain is the machine's speed on that day, not the design's. The limit is met in that run with 1.5 minutes to spare, and ci_time left signoff/pending on it. It was missed by 28.5 and 34 minutes on the earlier days, and on a day as slow as those the same commit would miss it again: the margin is the machine's, and a decode deck of fewer devices or fewer periods is still the way to a margin of the design's own.
+The figures of the aaef39d and f3f1691 runs agree (the same bit counts, first-bit times, powers and offsets), so the gain is the machine's speed on that day, not the design's. The clean-clone CI of c51f41e, the same day, which also judges trim_residual and trim_monotonic at ss_cold and ff_hot from the offset runs that were already made, took 44.5 minutes. The limit is met in both runs, with 1.5 and 0.5 minutes to spare, and ci_time left signoff/pending on them. It was missed by 28.5 and 34 minutes on the earlier days, and on a day as slow as those the same commit would miss it again: the margin is the machine's, and a decode deck of fewer devices or fewer periods is still the way to a margin of the design's own.

@@ -24,7 +24,7 @@ The narrowest margin of range over 1.2 times the worst untrimmed offset is 2.6 m
 
 ## Rows that judged tt alone
 
-The paragraph above said that trim_residual and trim_monotonic hold every sample at every corner, but neither row listed its corners, and a row with samples is judged at the typical corner unless it lists them. The clean-clone run of f3f1691 wrote trim_residual and trim_monotonic for the 20 tt samples only, while the offset bench ran all 60 samples for offset_trimmed. In that run's logs every one of the 60 samples printed nonmonotonic_steps = 0, and the largest trimmed offset over them was 1.14 mV (ff_hot, sample 20), so both figures held at every corner, unjudged at two of them. Both rows now list tt, ss_cold and ff_hot, which the offset runs already cover.
+The paragraph above said that trim_residual and trim_monotonic hold every sample at every corner, but neither row listed its corners, and a row with samples is judged at the typical corner unless it lists them. The clean-clone run of f3f1691 wrote trim_residual and trim_monotonic for the 20 tt samples only, while the offset bench ran all 60 samples for offset_trimmed. In that run's logs every one of the 60 samples printed nonmonotonic_steps = 0, and the largest trimmed offset over them was 1.14 mV (ff_hot, sample 20), so both figures held at every corner, unjudged at two of them. Both rows now list tt, ss_cold and ff_hot, which the offset runs already cover. In the clean-clone run of c51f41e both rows judged all 60 samples: trim_residual 1.14 mV at worst (ff_hot, sample 20) and trim_monotonic 0 in every sample.
 
 ## Run time
 
