@@ -10,7 +10,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "logic" / "logic.toml"
-SOURCES = ("rtl/controller.sv", "model/schmitt_edge.sv", "model/slice.sv", "model/decoder.sv")
+SOURCES = ("rtl/controller.sv", "model/schmitt_edge.sv", "model/slice.sv", "model/decoder.sv", "model/tb/pwm_source.sv")
 BENCHES = {"logic_tb": "model/tb/logic_tb.sv", "reset_tb": "model/tb/reset_tb.sv"}
 MODEL_KEYS = ("slope_v_per_us", "ratio_shift_pct", "width_error_ns", "lsb_mv", "noise_mv", "seed")
 CASE_KEYS = {"frequencies_hz", "alpha_pct", "reset_offsets", "model", "offsets"}

@@ -18,7 +18,7 @@ BLOCKS = {
     "offset": ("benches/offset.sp", ("untrimmed_signed_mv", "lsb_mv")),
     "noise": ("benches/noise.sp", ("noise_mv",)),
 }
-MODEL_SOURCES = ("rtl/controller.sv", "model/*.sv", "model/tb/decode_tb.sv")
+MODEL_SOURCES = ("rtl/controller.sv", "model/*.sv", "model/tb/pwm_source.sv", "model/tb/decode_tb.sv")
 MODEL_SEED = 1
 WORKERS = 4
 VVP_MINUTES = 5

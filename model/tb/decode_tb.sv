@@ -14,41 +14,15 @@ module decode_tb;
     int  random_bits;
     int  seed;
 
-    logic din = 1'b0;
+    wire  din;
     logic rst_n;
     logic data, strobe, valid;
 
     decoder dut (.*);
 
-    // bit sequence
-    // The lead alternates and ends in a 1, and the PRBS7 pattern
-    // (x^7 + x^6 + 1 from the all-ones state) follows it, as in the decode bench.
-    bit sent [$];
+    pwm_source #(.LEAD(LEAD), .PATTERN_BITS(PATTERN_BITS), .TRAIL(TRAIL)) source (.din(din));
+
     int checked_bits;
-
-    task automatic build_sequence();
-        logic [6:0] state;
-        logic       feedback;
-        int         random_state;
-
-        for (int index = 0; index < LEAD; index++)
-            sent.push_back((LEAD - index) % 2);
-
-        if (random_bits > 0) begin
-            random_state = seed ^ 32'h2545_f491;
-            checked_bits = random_bits;
-            repeat (random_bits + TRAIL)
-                sent.push_back($random(random_state) & 1);
-        end else begin
-            state = 7'h7f;
-            checked_bits = PATTERN_BITS;
-            repeat (PATTERN_BITS + TRAIL) begin
-                feedback = state[6] ^ state[5];
-                state = {state[5:0], feedback};
-                sent.push_back(feedback);
-            end
-        end
-    endtask
 
     // strobed bits
     realtime strobe_time [$];
@@ -101,15 +75,13 @@ module decode_tb;
                 missing++;
             else begin
                 extra += found - 1;
-                if (value !== sent[pulse])
+                if (value !== source.sent[pulse])
                     wrong++;
             end
         end
     endtask
 
-    // input pulses
-    // Pulse n rises at (n + 0.5) T and falls at (n + 1 +/- alpha/100) T, the
-    // later fall for a 1.
+    // input pulses from pwm_source
     initial begin
         if (!$value$plusargs("freq_hz=%f", freq_hz))
             $fatal(1, "decode_tb: +freq_hz= is missing");
@@ -124,21 +96,14 @@ module decode_tb;
 
         period_ns = 1.0e9 / freq_hz;
         release_ns = 3.3 * period_ns;
-        build_sequence();
+        checked_bits = source.build(random_bits, seed);
 
         rst_n = 1'b0;
         fork
             begin
                 #(release_ns) rst_n = 1'b1;
             end
-            begin
-                for (int pulse = 0; pulse < sent.size(); pulse++) begin
-                    real fall;
-                    fall = pulse + 1.0 + (sent[pulse] ? alpha_pct : -alpha_pct) / 100.0;
-                    #((pulse + 0.5) * period_ns - $realtime) din = 1'b1;
-                    #(fall * period_ns - $realtime) din = 1'b0;
-                end
-            end
+            source.drive(period_ns, alpha_pct);
         join
         #(period_ns);
 

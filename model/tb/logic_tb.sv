@@ -22,11 +22,13 @@ module logic_tb;
     real alpha_pct;
     real period_ns;
 
-    logic din = 1'b0;
+    wire  din;
     logic rst_n;
     logic data, strobe, valid;
 
     decoder dut (.*);
+
+    pwm_source #(.LEAD(LEAD), .PATTERN_BITS(PATTERN_BITS), .TRAIL(TRAIL)) source (.din(din));
 
     logic       d, ef, cal;
     logic [3:0] p, s, c, r;
@@ -70,23 +72,6 @@ module logic_tb;
             default: return dut.slice3.lsb_mv;
         endcase
     endfunction
-
-    // bit sequence: alternating lead ending in a 1, then PRBS7 from the all-ones state
-    bit sent [$];
-
-    task automatic build_sequence();
-        logic [6:0] state;
-        logic       feedback;
-
-        for (int index = 0; index < LEAD; index++)
-            sent.push_back((LEAD - index) % 2);
-        state = 7'h7f;
-        repeat (PATTERN_BITS + TRAIL) begin
-            feedback = state[6] ^ state[5];
-            state = {state[5:0], feedback};
-            sent.push_back(feedback);
-        end
-    endtask
 
     // reference schedule
     // Slice j enters P at edge SYNC_EDGES + 1 + j after release. The slice that
@@ -236,16 +221,16 @@ module logic_tb;
         check($realtime == last_rise, "strobe rises with d");
         check($realtime - data_changed >= SETUP_NS,
               $sformatf("data stable for only %.2f ns before strobe", $realtime - data_changed));
-        if (pulse - LATENCY >= 0 && pulse - LATENCY < sent.size()) begin
-            check(data === sent[pulse - LATENCY],
-                  $sformatf("bit of pulse %0d decoded %b, sent %b", pulse - LATENCY, data, sent[pulse - LATENCY]));
+        if (pulse - LATENCY >= 0 && pulse - LATENCY < source.sent.size()) begin
+            check(data === source.sent[pulse - LATENCY],
+                  $sformatf("bit of pulse %0d decoded %b, sent %b", pulse - LATENCY, data, source.sent[pulse - LATENCY]));
             bits_checked++;
         end else
             check(1'b0, $sformatf("strobe at pulse %0d outside the sequence", pulse));
     end
 
     // stimulus
-    // Pulse n rises at (n + 0.5) T and falls at (n + 1 +/- alpha/100) T. The
+    // The pulses come from pwm_source with the PRBS7 pattern. The
     // first release is that of the decode bench. The second reset falls in the
     // data just before a rising edge and is released at another phase of the
     // period, so the whole schedule is checked again.
@@ -262,7 +247,7 @@ module logic_tb;
             $fatal(1, "logic_tb: the code checks need +noise_mv=0");
 
         period_ns = 1.0e9 / freq_hz;
-        build_sequence();
+        void'(source.build(0, 0));
 
         rst_n = 1'b0;
         fork
@@ -271,14 +256,7 @@ module logic_tb;
                 #((100.2 - 3.3) * period_ns) rst_n = 1'b0;
                 #(1.22 * period_ns) rst_n = 1'b1;
             end
-            begin
-                for (int pulse = 0; pulse < sent.size(); pulse++) begin
-                    real fall;
-                    fall = pulse + 1.0 + (sent[pulse] ? alpha_pct : -alpha_pct) / 100.0;
-                    #((pulse + 0.5) * period_ns - $realtime) din = 1'b1;
-                    #(fall * period_ns - $realtime) din = 1'b0;
-                end
-            end
+            source.drive(period_ns, alpha_pct);
         join
         #(period_ns);
 

@@ -2,7 +2,7 @@
 
 The model stands in for the analog part of the decoder in Icarus Verilog and drives the unmodified controller RTL (rtl/controller.sv). It keeps the decoder's structure. `schmitt_edge` turns the input pulse stream into d and its edge pulses, four `slice` instances integrate and compare as their roles say, and `decoder` joins them to `controller` and forms strobe = d·valid. Voltages and times are `real` variables inside each module, and every port between modules is a logic signal, so the controller sees the same events as in the whole-circuit benches. It is compiled with
 
-    iverilog -g2012 -o build/model/decode_tb.vvp rtl/controller.sv model/schmitt_edge.sv model/slice.sv model/decoder.sv model/tb/decode_tb.sv
+    iverilog -g2012 -o build/model/decode_tb.vvp rtl/controller.sv model/schmitt_edge.sv model/slice.sv model/decoder.sv model/tb/pwm_source.sv model/tb/decode_tb.sv
 
 ## Equations
 
@@ -49,7 +49,7 @@ Every parameter is a plusarg, and none has a default. A run without one of them 
 
 ## Decode testbench
 
-model/tb/decode_tb.sv sends the decode bench's sequence: 36 lead bits that alternate and end in a 1, the 32-bit PRBS7 pattern (x^7 + x^6 + 1 from the all-ones state) and 4 trail bits. Pulse n rises at (n + 0.5)·T and falls at (n + 1 ± alpha/100)·T, the later fall for a 1, and rst_n is released at 3.3·T. With `+random_bits=N` the pattern is replaced by N random bits from the seed, followed by 4 random trail bits, for error-rate sweeps. A run of 30000 bits takes about 2 s.
+model/tb/decode_tb.sv sends the decode bench's sequence through model/tb/pwm_source.sv, which logic_tb shares: 36 lead bits that alternate and end in a 1, the 32-bit PRBS7 pattern (x^7 + x^6 + 1 from the all-ones state) and 4 trail bits. Pulse n rises at (n + 0.5)·T and falls at (n + 1 ± alpha/100)·T, the later fall for a 1, and rst_n is released at 3.3·T. With `+random_bits=N` the pattern is replaced by N random bits from the seed, followed by 4 random trail bits, for error-rate sweeps. A run of 30000 bits takes about 2 s.
 
 | plusarg | unit | meaning |
 |---|---|---|
