@@ -20,7 +20,6 @@ BLOCKS = {
 }
 MODEL_SOURCES = ("rtl/controller.sv", "model/*.sv", "model/tb/pwm_source.sv", "model/tb/decode_tb.sv")
 MODEL_SEED = 1
-WORKERS = 4
 VVP_MINUTES = 5
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
@@ -175,11 +174,9 @@ def main(argv=None):
     parser.parse_args(argv)
     root = Path.cwd()
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-    except KeyError as error:
-        print(f"model: {error.args[0]} is not set", file=sys.stderr)
+        folder, header, netlist = resolution.command_env()
+    except MeasureError as error:
+        print(f"model: {error}", file=sys.stderr)
         return 1
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
 
@@ -188,15 +185,10 @@ def main(argv=None):
         write_params(folder / "model_params.txt", params)
         vvp = compile_model(folder, root)
 
-        def run(alphas):
-            with ThreadPoolExecutor(WORKERS) as pool:
-                futures = {
-                    alpha: pool.submit(run_model, vvp, folder / f"alpha_{alpha:.1f}", params, alpha, resolution.FREQUENCY)
-                    for alpha in alphas
-                }
-                return {alpha: future.result()["bit_errors"] for alpha, future in futures.items()}
+        def point(alpha):
+            return run_model(vvp, folder / f"alpha_{alpha:.1f}", params, alpha, resolution.FREQUENCY)["bit_errors"]
 
-        best, errors = resolution.search(run)
+        best, errors = resolution.search(resolution.parallel(point))
     except MeasureError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

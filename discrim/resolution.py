@@ -60,6 +60,25 @@ def search(run):
     return smallest_clean(errors), errors
 
 
+def parallel(point):
+    """A run for search(): point(alpha) for every deviation of a round at once, a thread each."""
+
+    def run(alphas):
+        with ThreadPoolExecutor(WORKERS) as pool:
+            futures = {alpha: pool.submit(point, alpha) for alpha in alphas}
+            return {alpha: future.result() for alpha, future in futures.items()}
+
+    return run
+
+
+def command_env():
+    """The run folder, header and netlist that signoff gives a command bench."""
+    try:
+        return Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    except KeyError as error:
+        raise MeasureError(f"{error.args[0]} is not set") from None
+
+
 SPICEINIT = """set num_threads=1
 set ngbehavior=hsa
 set ng_nomodcheck
@@ -131,24 +150,20 @@ def run_point(folder, deck):
 def main():
     root = Path.cwd()
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-    except KeyError as error:
-        print(f"resolution: {error.args[0]} is not set", file=sys.stderr)
+        folder, header, netlist = command_env()
+    except MeasureError as error:
+        print(f"resolution: {error}", file=sys.stderr)
         return 1
     template = (root / "benches" / "decode.sp").read_text()
     netlist_text = Path(netlist).read_text()
     started = time.time()
 
-    def run(alphas):
-        decks = {alpha: deck_text(template, root, header, netlist, alpha, FREQUENCY, netlist_text) for alpha in alphas}
-        with ThreadPoolExecutor(WORKERS) as pool:
-            futures = {alpha: pool.submit(run_point, folder / f"alpha_{alpha:.1f}", deck) for alpha, deck in decks.items()}
-            return {alpha: future.result() for alpha, future in futures.items()}
+    def point(alpha):
+        deck = deck_text(template, root, header, netlist, alpha, FREQUENCY, netlist_text)
+        return run_point(folder / f"alpha_{alpha:.1f}", deck)
 
     try:
-        best, errors = search(run)
+        best, errors = search(parallel(point))
     except MeasureError as error:
         print(f"resolution: {error}", file=sys.stderr)
         return 1
