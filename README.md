@@ -103,6 +103,8 @@ Wall times of the runs in that clean-clone run, from each run folder's first and
 
 The whole `.ci/run` in that clean clone took 2672 s (44.5 minutes) on 8 cores, against 45 minutes, and that of f3f1691, the same benches without the two trim rows' extra corners, 2611 s (43.5 minutes) earlier the same day. No other simulation ran on the machine during either run. The same benches took 79 minutes in the clean-clone run of aaef39d, with decode runs of 18 to 35 minutes, ratio runs of 2.4 to 2.5 minutes and the power run 33 minutes. Between aaef39d and c51f41e no circuit, solver setting or step changed, and the only deck change is two lines that the offset deck prints; the commits add the model, logic and flow commands, two rows' corners that the offset runs already covered, and documents. Every kind of run took between a third and two thirds of its time in the aaef39d run, so the limit was met, with 0.5 minutes to spare, because the machine ran the same work faster that day, not because the design's runs were shortened. The row ci_time has left signoff/pending on these two runs. The earlier days' 73.5 and 79 minutes stay in the note "Whole-decoder run over its time limit" as the risk to that margin: on a day as slow as those, the same commit would miss 45 minutes again.
 
+A third clean-clone run, of commit c5ad06a on 2026-12-23 (after the model benches' input stream and the resolution command's round runner were each made one piece of code), ended in `SIGNOFF PASS` on both configurations with every figure in values.csv equal to that of c51f41e, in 2526 s (42.1 minutes).
+
 ## Error rate of the model
 
 `make sweeps` (scripts/sweeps.py, outside CI) runs the model bench at tt, ss_cold and ff_hot for each corner's parameters, then decodes 50,000 random bits at 10 MHz in the model at each deviation from 0 to 3% in steps of 0.1%. It writes doc/error-rate.csv and doc/error-rate.png. On commit 53947f7 of 2026-12-23 the last deviation with any error was 0.2% at tt (210 errors in 50,003 bits), 0.5% at ss_cold (1 error) and 0.1% at ff_hot (820 errors). Every point above those decoded all 50,003 bits without error, so its error rate is below 2e-5.

@@ -89,4 +89,4 @@ The clean-clone CI of commit f3f1691 (2026-12-23, after a restart of the machine
 | ratio, one run | 2.4 to 2.5 min | 0.9 to 1.0 min | 1.0 min |
 | whole CI | 79 min | 43.5 min | 44.5 min |
 
-The figures of the aaef39d and f3f1691 runs agree (the same bit counts, first-bit times, powers and offsets), so the gain is the machine's speed on that day, not the design's. The clean-clone CI of c51f41e, the same day, which also judges trim_residual and trim_monotonic at ss_cold and ff_hot from the offset runs that were already made, took 44.5 minutes. The limit is met in both runs, with 1.5 and 0.5 minutes to spare, and ci_time left signoff/pending on them. It was missed by 28.5 and 34 minutes on the earlier days, and on a day as slow as those the same commit would miss it again: the margin is the machine's, and a decode deck of fewer devices or fewer periods is still the way to a margin of the design's own.
+The figures of the aaef39d and f3f1691 runs agree (the same bit counts, first-bit times, powers and offsets), so the gain is the machine's speed on that day, not the design's. The clean-clone CI of c51f41e, the same day, which also judges trim_residual and trim_monotonic at ss_cold and ff_hot from the offset runs that were already made, took 44.5 minutes. The limit is met in both runs, with 1.5 and 0.5 minutes to spare, and ci_time left signoff/pending on them. The run of c5ad06a, later the same day, took 42.1 minutes with the same figures. It was missed by 28.5 and 34 minutes on the earlier days, and on a day as slow as those the same commit would miss it again: the margin is the machine's, and a decode deck of fewer devices or fewer periods is still the way to a margin of the design's own.
