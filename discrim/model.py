@@ -188,7 +188,7 @@ def main(argv=None):
         def point(alpha):
             return run_model(vvp, folder / f"alpha_{alpha:.1f}", params, alpha, resolution.FREQUENCY)["bit_errors"]
 
-        best, errors = resolution.search(resolution.parallel(point))
+        found = resolution.search(resolution.parallel(point))
     except MeasureError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -198,9 +198,10 @@ def main(argv=None):
     for name, value in params.items():
         if name != "seed":
             print(f"{name} = {value:.6g}")
-    for alpha in sorted(errors):
-        print(f"deviation {alpha:.1f}% gives {errors[alpha]:.0f} bit errors in the model")
-    print(f"min_deviation_pct = {best:.1f}")
+    print("\n".join(found.lines(" in the model")))
+    if not found.closed:
+        print(f"model: {found.unclosed()}", file=sys.stderr)
+        return 1
     return 0
 
 

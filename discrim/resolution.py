@@ -1,5 +1,6 @@
 """Smallest deviation that decodes the pattern without error, from separate decode runs."""
 
+import math
 import os
 import re
 import subprocess
@@ -11,15 +12,41 @@ from pathlib import Path
 from discrim import decode
 from discrim.decode import MeasureError
 
-# the two limits (2% and the 1% stretch) and two points below them, the lower of which was
-# clean at tt in single runs, so a clean circuit costs one round of four
-COARSE = (0.3, 0.5, 1.0, 2.0)
-COARSE_HIGH = (3.0, 3.5, 4.0, 4.5)
-FINE_STEP = 0.1
-# no finer round once the smallest clean point is this close to a point with errors
-TOLERANCE = 0.2
+# the model's error-rate sweep has its last errors at tt at 0.2%, so a circuit near it
+# closes its bracket in this round, and 2.0% is the specification's limit
+FIRST = (0.1, 0.2, 0.3, 2.0)
+UPPER = (3.0, 3.5, 4.0, 4.5)
+# equal pulses cannot carry both bit values, so this point must have errors
+ZERO = 0.0
+STEP = 0.1
+ROUNDS = 4
 WORKERS = 4
 FREQUENCY = 10e6
+
+
+class Search:
+    """Error counts of every point run, and the bracket that they give."""
+
+    def __init__(self, errors, rounds):
+        self.errors = dict(errors)
+        self.rounds = rounds
+        self.clean = smallest_clean(self.errors)
+        below = [alpha for alpha in self.errors if self.clean is not None and alpha < self.clean]
+        self.failing = max(below) if below else None
+
+    @property
+    def closed(self):
+        return self.failing is not None and self.clean - self.failing < STEP * 1.5
+
+    def lines(self, suffix=""):
+        lines = [f"deviation {alpha:.1f}% gives {self.errors[alpha]:.0f} bit errors{suffix}" for alpha in sorted(self.errors)]
+        if self.closed:
+            lines.append(f"min_deviation_pct = {self.clean:.1f}")
+            lines.append(f"boundary_fail_pct = {self.failing:.1f}")
+        return lines
+
+    def unclosed(self):
+        return f"{self.failing:.1f}% has errors and {self.clean:.1f}% is clean after {self.rounds} rounds, so no boundary is printed"
 
 
 def smallest_clean(errors):
@@ -32,32 +59,56 @@ def smallest_clean(errors):
     return best
 
 
-def refinement(errors, best):
-    """Up to four points on the fine grid between best and the highest failing point below it."""
-    failing = [alpha for alpha in errors if alpha < best and errors[alpha] != 0]
-    if not failing or best - max(failing) <= TOLERANCE + FINE_STEP / 2:
-        return []
-    low = max(failing)
-    grid = [round(low + FINE_STEP * step, 1) for step in range(1, round((best - low) / FINE_STEP))]
+def next_round(found):
+    """The point at 0.0% when nothing below the clean points failed, else up to four grid points in the bracket."""
+    if found.failing is None:
+        return [ZERO] if ZERO not in found.errors else []
+    steps = round((found.clean - found.failing) / STEP)
+    grid = [round(found.failing + STEP * step, 1) for step in range(1, steps)]
     if len(grid) > WORKERS:
-        grid = [grid[round(share * (len(grid) + 1) / (WORKERS + 1)) - 1] for share in range(1, WORKERS + 1)]
+        grid = [grid[round(share * steps / (WORKERS + 1)) - 1] for share in range(1, WORKERS + 1)]
     return grid
 
 
+def checked(alphas, counts):
+    """Error counts of one round, refused unless every point has a whole, non-negative count."""
+    if not isinstance(counts, dict) or sorted(counts) != sorted(alphas):
+        raise MeasureError(f"a round of {alphas} returned counts for {sorted(counts) if isinstance(counts, dict) else counts}")
+    for alpha, count in counts.items():
+        if isinstance(count, bool) or not isinstance(count, (int, float)) or not math.isfinite(count) or count < 0 or count != int(count):
+            raise MeasureError(f"the run at {alpha}% gave {count!r} bit errors")
+    return counts
+
+
 def search(run):
-    """One round at the coarse points, then a finer round only where a point has errors.
+    """The first round, the upper round if 2.0% has errors, then rounds inside the bracket.
 
     run takes a list of deviations and returns their error counts."""
-    errors = dict(run(list(COARSE)))
+    errors = {}
+    rounds = 0
+
+    def run_round(alphas):
+        nonlocal rounds
+        errors.update(checked(alphas, run(list(alphas))))
+        rounds += 1
+
+    run_round(FIRST)
     if smallest_clean(errors) is None:
-        errors.update(run(list(COARSE_HIGH)))
-    best = smallest_clean(errors)
-    if best is None:
+        run_round(UPPER)
+    if smallest_clean(errors) is None:
         raise MeasureError(f"no deviation up to {max(errors)}% decodes without error")
-    fine = refinement(errors, best)
-    if fine:
-        errors.update(run(fine))
-    return smallest_clean(errors), errors
+
+    found = Search(errors, rounds)
+    while not found.closed and rounds < ROUNDS:
+        alphas = next_round(found)
+        if not alphas:
+            break
+        run_round(alphas)
+        found = Search(errors, rounds)
+
+    if errors.get(ZERO) == 0:
+        raise MeasureError("0.0% decoded without error, which a pattern of both bit values cannot")
+    return found
 
 
 def parallel(point):
@@ -163,14 +214,15 @@ def main():
         return run_point(folder / f"alpha_{alpha:.1f}", deck)
 
     try:
-        best, errors = search(parallel(point))
+        found = search(parallel(point))
     except MeasureError as error:
         print(f"resolution: {error}", file=sys.stderr)
         return 1
-    for alpha in sorted(errors):
-        print(f"deviation {alpha:.1f}% gives {errors[alpha]} bit errors")
-    print(f"min_deviation_pct = {best:.1f}")
+    print("\n".join(found.lines()))
     print(f"resolution_wall_s = {time.time() - started:.0f}")
+    if not found.closed:
+        print(f"resolution: {found.unclosed()}", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -4,58 +4,75 @@ from discrim import resolution
 from discrim.decode import MeasureError
 
 
-def fake_run(threshold, record=None, glitch=()):
+def fake_run(boundary, rounds=None, glitch=()):
+    """Errors below the boundary and at the glitch points, none elsewhere."""
+
     def run(alphas):
-        if record is not None:
-            record.append(list(alphas))
-        return {alpha: (0 if alpha >= threshold and alpha not in glitch else 3) for alpha in alphas}
+        if rounds is not None:
+            rounds.append(list(alphas))
+        return {alpha: (3 if alpha < boundary - 1e-9 or alpha in glitch else 0) for alpha in alphas}
 
     return run
 
 
-def test_clean_circuit_takes_one_round():
+def runs(rounds):
+    return sum(len(batch) for batch in rounds)
+
+
+def test_boundary_at_a_fifth_takes_one_round():
     rounds = []
-    best, errors = resolution.search(fake_run(0.2, rounds))
-    assert best == pytest.approx(0.3)
-    assert rounds == [list(resolution.COARSE)]
-    assert 1.0 in errors and 2.0 in errors
+    found = resolution.search(fake_run(0.2, rounds))
+    assert found.closed
+    assert (found.clean, found.failing) == (0.2, 0.1)
+    assert rounds == [[0.1, 0.2, 0.3, 2.0]]
 
 
-def test_failure_at_the_lowest_point_needs_no_second_round():
+def test_boundary_at_the_third_point_takes_one_round():
     rounds = []
-    best, _ = resolution.search(fake_run(0.45, rounds))
-    assert best == pytest.approx(0.5)
-    assert len(rounds) == 1
+    found = resolution.search(fake_run(0.3, rounds))
+    assert (found.clean, found.failing) == (0.3, 0.2)
+    assert runs(rounds) == 4
 
 
-def test_threshold_below_one_percent_found_to_a_tenth():
+def test_boundary_at_a_tenth_closes_at_zero():
     rounds = []
-    best, _ = resolution.search(fake_run(0.7, rounds))
-    assert best == pytest.approx(0.7)
-    assert len(rounds) == 2
-    assert rounds[1] == [0.6, 0.7, 0.8, 0.9]
+    found = resolution.search(fake_run(0.1, rounds))
+    assert (found.clean, found.failing) == (0.1, 0.0)
+    assert rounds == [[0.1, 0.2, 0.3, 2.0], [0.0]]
 
 
-def test_threshold_between_the_limits_found_to_a_fifth():
+def test_clean_at_zero_is_refused():
+    with pytest.raises(MeasureError):
+        resolution.search(fake_run(0.0))
+
+
+@pytest.mark.parametrize("boundary", [round(0.4 + 0.1 * step, 1) for step in range(17)])
+def test_boundary_inside_the_first_bracket_found_to_a_tenth(boundary):
     rounds = []
-    best, _ = resolution.search(fake_run(1.3, rounds))
-    assert best == pytest.approx(1.4)
-    assert len(rounds) == 2
-    assert rounds[1] == [1.2, 1.4, 1.6, 1.8]
-    assert all(len(batch) <= 4 for batch in rounds)
+    found = resolution.search(fake_run(boundary, rounds))
+    assert found.closed
+    assert found.clean == pytest.approx(boundary)
+    assert found.failing == pytest.approx(boundary - 0.1)
+    assert len(rounds) <= 3
+    assert all(len(batch) <= resolution.WORKERS for batch in rounds)
 
 
-def test_threshold_at_a_coarse_point():
-    best, _ = resolution.search(fake_run(2.0))
-    assert best == pytest.approx(2.0)
-
-
-def test_high_threshold_takes_the_upper_coarse_round():
+def test_bracket_from_a_third_to_two_percent_is_cut_in_five():
     rounds = []
-    best, _ = resolution.search(fake_run(3.2, rounds))
-    assert best == pytest.approx(3.2)
-    assert len(rounds) == 3
-    assert all(len(batch) <= 4 for batch in rounds)
+    resolution.search(fake_run(0.95, rounds))
+    assert rounds[1] == [0.6, 1.0, 1.3, 1.7]
+    assert rounds[2] == [0.7, 0.8, 0.9]
+    assert runs(rounds) == 11
+
+
+@pytest.mark.parametrize("boundary", [2.2, 2.9, 3.0, 3.2, 3.5, 3.9, 4.5])
+def test_boundary_above_two_percent_takes_the_upper_round(boundary):
+    rounds = []
+    found = resolution.search(fake_run(boundary, rounds))
+    assert rounds[1] == list(resolution.UPPER)
+    assert found.closed
+    assert found.clean == pytest.approx(boundary)
+    assert len(rounds) <= resolution.ROUNDS
 
 
 def test_no_clean_point_fails():
@@ -63,15 +80,63 @@ def test_no_clean_point_fails():
         resolution.search(fake_run(9.0))
 
 
-def test_error_above_a_clean_point_is_not_skipped():
-    best, errors = resolution.search(fake_run(0.3, glitch={0.5}))
-    assert errors[0.3] == 0
-    assert best == pytest.approx(0.6)
+def test_errors_between_clean_points_count_against_the_lower():
+    rounds = []
+    found = resolution.search(fake_run(0.1, rounds, glitch={0.2}))
+    assert (found.clean, found.failing) == (0.3, 0.2)
+    assert runs(rounds) == 4
 
 
-def test_error_at_the_stretch_limit_is_not_skipped():
-    best, _ = resolution.search(fake_run(0.3, glitch={1.0}))
-    assert best == pytest.approx(1.2)
+def test_errors_inside_the_bracket_move_it_up():
+    rounds = []
+    found = resolution.search(fake_run(0.5, rounds, glitch={1.0}))
+    assert (found.clean, found.failing) == (1.1, 1.0)
+    assert rounds[2] == [1.1, 1.2]
+
+
+def test_errors_at_two_percent_hide_the_clean_points_below():
+    found = resolution.search(fake_run(0.2, glitch={2.0}))
+    assert (found.clean, found.failing) == (2.1, 2.0)
+    assert found.errors[0.3] == 0
+
+
+def test_a_bracket_left_open_prints_no_boundary(monkeypatch):
+    monkeypatch.setattr(resolution, "ROUNDS", 2)
+    found = resolution.search(fake_run(0.95))
+    assert not found.closed
+    assert (found.clean, found.failing) == (1.0, 0.6)
+    lines = found.lines()
+    assert not any(line.startswith(("min_deviation_pct", "boundary_fail_pct")) for line in lines)
+    assert "0.6% has errors and 1.0% is clean after 2 rounds" in found.unclosed()
+
+
+def test_lines_give_the_bracket():
+    found = resolution.search(fake_run(0.2))
+    assert found.lines(" in the model")[-2:] == ["min_deviation_pct = 0.2", "boundary_fail_pct = 0.1"]
+    assert "deviation 0.1% gives 3 bit errors in the model" in found.lines(" in the model")
+
+
+@pytest.mark.parametrize("count", [-1, 1.5, float("nan"), float("inf"), None, "0", True])
+def test_garbled_counts_fail(count):
+    def run(alphas):
+        return {alpha: (count if alpha == 0.3 else 0) for alpha in alphas}
+
+    with pytest.raises(MeasureError):
+        resolution.search(run)
+
+
+def test_a_round_with_points_missing_or_added_fails():
+    with pytest.raises(MeasureError):
+        resolution.search(lambda alphas: {alpha: 0 for alpha in alphas[:-1]})
+    with pytest.raises(MeasureError):
+        resolution.search(lambda alphas: {**{alpha: 0 for alpha in alphas}, 5.0: 0})
+    with pytest.raises(MeasureError):
+        resolution.search(lambda alphas: [0] * len(alphas))
+
+
+def test_parallel_runs_every_point_of_a_round():
+    run = resolution.parallel(lambda alpha: int(alpha < 0.25))
+    assert run([0.1, 0.2, 0.3, 2.0]) == {0.1: 1, 0.2: 1, 0.3: 0, 2.0: 0}
 
 
 def test_smallest_clean_in_either_order():
