@@ -12,7 +12,7 @@ from pathlib import Path
 from discrim import decode
 from discrim.decode import MeasureError
 
-# the model's error-rate sweep has its last errors at tt at 0.2%, so a circuit near it
+# the model's error-rate sweep at tt has its last errors at 0.2%, so a circuit near it
 # closes its bracket in this round, and 2.0% is the specification's limit
 FIRST = (0.1, 0.2, 0.3, 2.0)
 UPPER = (3.0, 3.5, 4.0, 4.5)

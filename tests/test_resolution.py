@@ -1,3 +1,5 @@
+import random
+
 import pytest
 
 from discrim import resolution
@@ -73,6 +75,33 @@ def test_boundary_above_two_percent_takes_the_upper_round(boundary):
     assert found.closed
     assert found.clean == pytest.approx(boundary)
     assert len(rounds) <= resolution.ROUNDS
+
+
+def test_every_boundary_on_the_grid_is_found_within_the_rounds():
+    for step in range(1, 46):
+        boundary = round(0.1 * step, 1)
+        rounds = []
+        found = resolution.search(fake_run(boundary, rounds))
+        assert (found.clean, found.failing) == (boundary, round(boundary - 0.1, 1))
+        assert len(rounds) <= resolution.ROUNDS
+        assert runs(rounds) <= 13
+
+
+def test_scattered_errors_close_within_the_rounds():
+    generator = random.Random(1)
+    grid = [round(0.1 * step, 1) for step in range(46)]
+    for _ in range(500):
+        failing = {alpha for alpha in grid if alpha == 0.0 or generator.random() < 0.4}
+        rounds = []
+        try:
+            found = resolution.search(fake_run(0.0, rounds, glitch=failing))
+        except MeasureError:
+            assert {2.0, 4.5} <= failing
+            continue
+        assert found.closed
+        assert found.errors[found.failing] > 0
+        assert all(count == 0 for alpha, count in found.errors.items() if alpha >= found.clean)
+        assert len(rounds) <= resolution.ROUNDS
 
 
 def test_no_clean_point_fails():

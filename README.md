@@ -79,9 +79,20 @@ All four planted faults were caught in that run, each a patch under tests/faults
 
 The model bench was also run once under the capsw fault, outside CI: the note "Model resolution under the capsw fault" records a model ratio shift of 24.54% and no error-free deviation up to 4.5%.
 
-The resolution search (discrim/resolution.py) runs 0.3, 0.5, 1.0 and 2.0% in one round of four decode runs. Where a point below the smallest clean one has errors and lies more than 0.2% under it, a second round runs up to four 0.1% steps between them. If 2.0% has errors, the first round is 3.0 to 4.5% instead. In that run all four points decoded without error, so 0.3% is the lowest point that the search tries and not the circuit's boundary. The model's search is the same, and it also ended at 0.3%. Below that point the model's error-rate sweep (below) shows errors at tt from 0.2% down.
+The resolution search (discrim/resolution.py) brackets the boundary to 0.1%. Its first round runs 0.1, 0.2, 0.3 and 2.0% as four decode runs at once. The figure min_deviation_pct is the smallest clean point with every point above it clean, and boundary_fail_pct is the point with errors 0.1% below it. When 0.1% is clean, one run at 0.0% closes the bracket, because pulses of equal width cannot carry a pattern of both bit values, and a clean run there is refused. When 0.3% has errors, up to four points on the 0.1% grid inside the bracket are run at once, and then again inside the narrower bracket, so any boundary up to 2.0% is found in at most three rounds. When 2.0% has errors, the round of 3.0, 3.5, 4.0 and 4.5% comes next, followed by the same rounds inside the bracket. A bracket still wider than 0.1% after four rounds gives no figure, and the command fails. The model command uses the same search.
 
-The analog share of the supply power in the same run's decode runs (`analog_power_uw`) is 261.1 uW at tt and 10 MHz (259.8 to 263.0 uW over the four mismatch samples), 256.5 and 265.9 uW at tt and 9 and 11 MHz, 202.9 to 210.5 uW at ss_cold and 327.3 to 339.1 uW at ff_hot.
+The table above comes from the earlier search (0.3, 0.5, 1.0 and 2.0% in one round), which had no point with errors at tt, so its 0.3% is that search's lowest point and not a boundary. The present search was run on commit 2211c10 on 2026-12-24 at tt, with `signoff sim signoff/discriminator.toml resolution --corner tt` and `signoff sim signoff/discriminator.toml model --corner tt`. Both closed their bracket in the first round, at 0.2% with errors at 0.1%, so the agreement figure |resolution − model_resolution| is 0.0% between two boundaries.
+
+| deviation | bit errors of 35, extracted quad | bit errors of 35, model |
+|---|---|---|
+| 0.1% | 15 | 3 |
+| 0.2% | 0 | 0 |
+| 0.3% | 0 | 0 |
+| 2.0% | 0 | 0 |
+
+At 0.1% the transistors read 15 of the 23 checked 0s as 1 and every 1 correctly. The model's error-rate sweep (below) still has errors at 0.2% at tt over 50,003 random bits, so a long random stream needs 0.3% in the model where the pattern needs 0.2%. The resolution command's four runs took 961 to 968 s at once while a CI run shared the machine, and the model command 82 s.
+
+The analog share of the supply power in the decode runs of the clean-clone run of c51f41e (`analog_power_uw`) is 261.1 uW at tt and 10 MHz (259.8 to 263.0 uW over the four mismatch samples), 256.5 and 265.9 uW at tt and 9 and 11 MHz, 202.9 to 210.5 uW at ss_cold and 327.3 to 339.1 uW at ff_hot.
 
 Outside CI, the crossings of the corners are in the note "Crossings outside CI". Two cases there are open and listed in signoff/pending: the Schmitt width error at ff, 1.62 V and 85 C (0.547%), and the trim range and residual at ff, 1.98 V and 85 C with res and cap high. Both were run on the schematic, before the quad was drawn.
 

@@ -52,7 +52,20 @@ The same ff_hot reference run gave a highest capacitor voltage of 603.14 mV at 9
 
 ## Resolution search
 
-The resolution command tried 1.0, 1.5, 2.0 and 2.5% and then four steps of 0.1% below the smallest clean one, so it always took eight decode runs in two rounds (52 minutes of wall time inside the whole run). It now runs 0.3, 0.5, 1.0 and 2.0% in one round of four. The points at 1.0 and 2.0% decide the stretch and specification rows by a run at their own limits, and 0.3% is the lowest deviation that decoded cleanly at tt in the single runs of the time-step note. A second round is run only when a point has errors and the smallest clean point lies more than 0.2% above the highest failing point below it. It then takes up to four points on the 0.1% grid in that gap, so a boundary between 0.5 and 1.0% is found to 0.1% and one between 1.0 and 2.0% to 0.2%. When nothing up to 2.0% is clean, the upper round of 3.0 to 4.5% runs first, as before. A clean circuit thus costs four runs instead of eight, and the figure at tt becomes 0.3%, again a bound set by the search and not the circuit's boundary.
+The resolution command tried 1.0, 1.5, 2.0 and 2.5% and then four steps of 0.1% below the smallest clean one, so it always took eight decode runs in two rounds (52 minutes of wall time inside the whole run). It then ran 0.3, 0.5, 1.0 and 2.0% in one round of four, with a second round only where a point with errors lay more than 0.2% below the smallest clean one. At tt all four points were clean, so it reported 0.3%, a bound set by the search and not the circuit's boundary, and the model's search stopped at the same point.
+
+The search now brackets the boundary to 0.1% and still takes one round of four runs when the boundary lies at 0.2 or 0.3%. Its first round is 0.1, 0.2, 0.3 and 2.0%, and what follows depends on that round:
+
+| first round | next rounds | runs, at most |
+|---|---|---|
+| errors at 0.1% or at 0.1 and 0.2%, the rest clean | none | 4 in one round |
+| all four clean | one run at 0.0% | 5 in two rounds |
+| errors at 0.3%, clean at 2.0% | up to four points inside the bracket, then again inside the narrower one | 11 in three rounds |
+| errors at 2.0% | 3.0, 3.5, 4.0 and 4.5%, then the same rounds inside the bracket | 13 in four rounds |
+
+The run at 0.0% must have errors, because pulses of equal width cannot carry a pattern of both bit values. A clean run there is refused as a broken run, as is any count that is not a whole number of 0 or more. The points inside a bracket lie evenly on the 0.1% grid (0.6, 1.0, 1.3 and 1.7% between 0.3 and 2.0%), so no piece left is wider than 0.4% and the next round closes it. Errors above a clean point count against it, since the figure is the smallest clean point with every point above it clean and boundary_fail_pct is the next point run below it. With these points every bracket closes within four rounds, whatever the order of the errors, because a bracket always lies between two neighbouring points that were run. The limit guards a change of the points or of the round size. A bracket still open after four rounds gives no figure, and the command fails and names its two points.
+
+On commit 2211c10 (2026-12-24), `signoff sim signoff/discriminator.toml resolution --corner tt` closed its bracket in the first round. It gave 15 bit errors of 35 at 0.1% (15 of the 23 checked 0s read as 1) and none at 0.2, 0.3 and 2.0%, so min_deviation_pct is 0.2% and boundary_fail_pct 0.1%. The four runs took 961 to 968 s at once, with a CI run sharing the machine at a load average of 16 to 20 on its 8 cores. `signoff sim signoff/discriminator.toml model --corner tt` on the same commit gave 3 bit errors at 0.1% and none at the other three points in 82 s, so model_resolution is also 0.2% and the agreement of 0.0% now compares two boundaries.
 
 The point at 0.3% was run once more on commit 41f78be at tt and 10 MHz with the deck of `signoff sim` and no other change. It decoded all 35 bits without error, with the first valid bit at 3.2232 us, in 887 s of CPU time.
 
