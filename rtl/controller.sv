@@ -4,6 +4,8 @@ module controller (
     input  logic       ef,
     input  logic       rst_n,
     input  logic [3:0] cmp,
+    input  logic [3:0] fw,
+    input  logic [3:0] fl,
     output logic [3:0] p,
     output logic [3:0] s,
     output logic [3:0] c,
@@ -14,7 +16,8 @@ module controller (
     output logic [5:0] trim2,
     output logic [5:0] trim3,
     output logic       data,
-    output logic       valid
+    output logic       valid,
+    output logic       err
 );
 
     // reset synchroniser
@@ -112,7 +115,6 @@ module controller (
     // A slice counts as clean once it has entered P with cal already open.
     // Decisions of slices whose P or S overlapped cal are dropped.
     logic [3:0] clean;
-    logic       use_decision;
     logic       decision;
 
     always_ff @(posedge ef or negedge rst_sync_n)
@@ -124,22 +126,33 @@ module controller (
                     clean[j] <= ~cal_next;
 
     always_comb begin
-        use_decision = 1'b0;
         decision = 1'b0;
         for (int j = 0; j < 4; j++)
-            if (comparing[j] && clean[j]) begin
-                use_decision = 1'b1;
+            if (comparing[j] && clean[j])
                 decision = cmp[j];
-            end
     end
+
+    // output one period later, with the flags of the same slice
+    // The flags are decided while the slice is in R, so a decision read at one
+    // edge waits for the next, where its slice's flags have settled.
+    logic [3:0] pending;
+    logic       pending_bit;
 
     always_ff @(posedge ef or negedge rst_sync_n)
         if (!rst_sync_n) begin
+            pending <= 4'b0000;
+            pending_bit <= 1'b0;
             data <= 1'b0;
             valid <= 1'b0;
-        end else if (use_decision) begin
-            data <= decision;
-            valid <= 1'b1;
+            err <= 1'b0;
+        end else begin
+            pending <= comparing & clean;
+            pending_bit <= decision;
+            err <= |(pending & ~(fw & fl));
+            if (|pending) begin
+                data <= pending_bit;
+                valid <= 1'b1;
+            end
         end
 
     assign trim0 = trim[0];

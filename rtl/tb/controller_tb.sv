@@ -3,18 +3,22 @@
 module controller_tb;
 
     localparam logic [31:0] PATTERN = 32'hB5C3_1E6D;
+    localparam logic [31:0] OUT_OF_RANGE = 32'h8C01_2048;
     localparam int SYNC_EDGES = 2;
     localparam int TRIM_BITS = 6;
     localparam int CAL_OPEN_EDGE = SYNC_EDGES + 4 * TRIM_BITS + 3;
-    localparam int FIRST_BIT_EDGE = CAL_OPEN_EDGE + 3;
+    localparam int FIRST_BIT_EDGE = CAL_OPEN_EDGE + 4;
+    localparam int LATENCY = 3;
 
     logic       ef = 1'b0;
     logic       rst_n;
     logic [3:0] cmp = 4'b0000;
+    logic [3:0] fw = 4'b1111;
+    logic [3:0] fl = 4'b1111;
     logic [3:0] p, s, c, r;
     logic       cal;
     logic [5:0] trim0, trim1, trim2, trim3;
-    logic       data, valid;
+    logic       data, valid, err;
 
     controller dut (.*);
 
@@ -54,16 +58,23 @@ module controller_tb;
         return PATTERN[index % 32];
     endfunction
 
+    function automatic logic out_of_range(input int index);
+        return OUT_OF_RANGE[index % 32];
+    endfunction
+
     // comparator stand-in
     // Decisions follow what the slice integrated: an offset search while cal
     // was closed over P and S, the input bit of its S period once cal was open,
     // and a 1 when cal opened between P and S (C1 and C2 were joined for part
     // of the C1 window). The slice held in R at the hand-over never compares,
     // so its latch keeps the last decision.
+    // The flags are set halfway through R from the pulse of the S period,
+    // calibration included: a short 0 clears fw and a long 1 clears fl.
     int         offset [4];
     logic [3:0] cal_in_p = '0;
     logic [3:0] cal_in_s = '0;
     logic [3:0] sampled_bit = '0;
+    logic [3:0] sampled_out_of_range = '0;
 
     always @(negedge ef)
         for (int j = 0; j < 4; j++) begin
@@ -72,8 +83,18 @@ module controller_tb;
             if (s[j]) begin
                 cal_in_s[j] = cal;
                 sampled_bit[j] = pattern_bit(edge_index);
+                sampled_out_of_range[j] = out_of_range(edge_index);
             end
         end
+
+    always @(negedge ef) begin
+        #(period / 2 - 1.0);
+        for (int j = 0; j < 4; j++)
+            if (r[j]) begin
+                fw[j] = !(sampled_out_of_range[j] && !sampled_bit[j]);
+                fl[j] = !(sampled_out_of_range[j] && sampled_bit[j]);
+            end
+    end
 
     always @(negedge ef) begin
         #(period / 2 - 1.0);
@@ -116,22 +137,22 @@ module controller_tb;
         check({p, s, c} == 12'h000 && r == 4'b1111, {"all slices in R ", when});
         check(cal === 1'b1, {"cal closed ", when});
         check({trim0, trim1, trim2, trim3} == {4{6'b100000}}, {"trim codes at 100000 ", when});
-        check(data === 1'b0 && valid === 1'b0, {"data and valid low ", when});
+        check(data === 1'b0 && valid === 1'b0 && err === 1'b0, {"data, valid and err low ", when});
     endtask
 
     // unknown outputs
     // The reduction xor stands in for $isunknown, which Icarus 13 reports as
     // true for any operand wider than 32 bits.
     always @(negedge ef)
-        if (^{p, s, c, r, cal, trim0, trim1, trim2, trim3, data, valid} === 1'bx) begin
+        if (^{p, s, c, r, cal, trim0, trim1, trim2, trim3, data, valid, err} === 1'bx) begin
             unknown_outputs++;
             check(1'b0, "output is x or z");
         end
 
     // data changes only with ef or reset
-    always @(data or valid)
+    always @(data or valid or err)
         if (rst_n && !ef && $time > 0)
-            check(1'b0, "data or valid changed between ef pulses");
+            check(1'b0, "data, valid or err changed between ef pulses");
 
     // per-edge checks
     always @(negedge ef) begin
@@ -195,11 +216,15 @@ module controller_tb;
                 $display("first valid bit %0.2f us after release", ($realtime - release_time) / 1000.0);
                 check($realtime - release_time < 10000.0, "first valid bit within 10 us");
             end
-            if (n >= FIRST_BIT_EDGE)
-                check(data == pattern_bit(edge_index - 2),
+            if (n >= FIRST_BIT_EDGE) begin
+                check(data == pattern_bit(edge_index - LATENCY),
                       $sformatf("data bit after edge %0d", n));
-            else
+                check(err == out_of_range(edge_index - LATENCY),
+                      $sformatf("err %b after edge %0d", err, n));
+            end else begin
                 check(data == 1'b0, $sformatf("data held low after edge %0d", n));
+                check(err == 1'b0, $sformatf("err held low after edge %0d", n));
+            end
         end
     end
 
