@@ -12,9 +12,9 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "logic" / "logic.toml"
 SOURCES = ("rtl/controller.sv", "model/schmitt_edge.sv", "model/slice.sv", "model/decoder.sv", "model/tb/pwm_source.sv")
 BENCHES = {"logic_tb": "model/tb/logic_tb.sv", "reset_tb": "model/tb/reset_tb.sv"}
-MODEL_KEYS = ("slope_v_per_us", "ratio_shift_pct", "width_error_ns", "lsb_mv", "noise_mv", "seed")
+MODEL_KEYS = ("slope_v_per_us", "ratio_shift_pct", "flag_shift_pct", "width_error_ns", "lsb_mv", "noise_mv", "seed")
 CASE_KEYS = {"frequencies_hz", "alpha_pct", "reset_offsets", "model", "offsets"}
-LOGIC_FIGURES = ("bits_checked", "checks", "failures")
+LOGIC_FIGURES = ("bits_checked", "flagged_bits", "checks", "failures")
 RESET_FIGURES = ("releases", "reset_samples", "unknown_outputs")
 # guards against a hung simulation; a clean run of either bench takes well under a second
 COMPILE_TIMEOUT_S = 120
@@ -128,11 +128,12 @@ def main(argv=None):
                 label = f"logic_{entry['name']}_{frequency / 1e6:g}mhz"
                 text = run_bench(images["logic_tb"], plusargs(cases, entry["mv"], frequency), folder / f"{label}.log")
                 figures = parse_summary(text, LOGIC_FIGURES)
-                if figures["checks"] == 0 or figures["bits_checked"] == 0:
-                    raise LogicError(f"{label}: the bench ran no check or decoded no bit")
+                if figures["checks"] == 0 or figures["bits_checked"] == 0 or figures["flagged_bits"] == 0:
+                    raise LogicError(f"{label}: the bench ran no check, decoded no bit or saw no err")
                 for name in LOGIC_FIGURES:
                     totals[name] += figures[name]
-                print(f"{label}: {figures['checks']} checks, {figures['failures']} failed, {figures['bits_checked']} bits")
+                print(f"{label}: {figures['checks']} checks, {figures['failures']} failed, "
+                      f"{figures['bits_checked']} bits, {figures['flagged_bits']} flagged")
                 for line in text.splitlines():
                     if line.startswith("FAIL"):
                         print(f"  {line}")

@@ -92,6 +92,8 @@ def parameters(blocks, ratio_period, schmitt_period):
     return {
         "slope_v_per_us": 1e-3 * ratio["v1_mv"] / (ratio_period * 1e6),
         "ratio_shift_pct": ratio["threshold_shift_signed_pct"],
+        # no block bench measures the flag thresholds yet, so they sit at their unit counts
+        "flag_shift_pct": 0.0,
         "width_error_ns": 1e9 * schmitt["width_error_pct"] / 100 * schmitt_period,
         "offset_mv": -offset["untrimmed_signed_mv"],
         "lsb_mv": offset["lsb_mv"],
@@ -130,10 +132,14 @@ def run_model(vvp, folder, params, alpha, frequency, extra=()):
     if result.returncode != 0 or re.search(r"^(FATAL|ERROR)", result.stdout + result.stderr, re.M):
         raise MeasureError(f"the model run at {alpha}% failed, see {folder / 'run.log'}")
     found = figures(result.stdout)
-    if "bit_errors" not in found or "bits_checked" not in found:
-        raise MeasureError(f"the model run at {alpha}% printed no bit_errors or bits_checked")
+    missing = [name for name in ("bit_errors", "bits_checked", "err_bits") if name not in found]
+    if missing:
+        raise MeasureError(f"the model run at {alpha}% printed no {', '.join(missing)}")
     if found["bits_checked"] <= 0:
         raise MeasureError(f"the model run at {alpha}% checked no bits")
+    # every width of these runs lies inside 25 to 75% of the period
+    if found["err_bits"] != 0:
+        raise MeasureError(f"the model run at {alpha}% flagged {found['err_bits']:.0f} bits as out of range")
     return found
 
 

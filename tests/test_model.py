@@ -1,3 +1,5 @@
+import subprocess
+
 import pytest
 
 from discrim import model
@@ -45,6 +47,7 @@ def test_parameters_follow_the_bench_conventions():
     assert params["width_error_ns"] == pytest.approx(0.1)
     # a latch threshold at +2 mV of c2 - c1 is an offset that favours a 0
     assert params["offset_mv"] == pytest.approx(-2.0)
+    assert params["flag_shift_pct"] == 0.0
 
 
 def test_params_file_round_trip(tmp_path):
@@ -54,3 +57,37 @@ def test_params_file_round_trip(tmp_path):
     (tmp_path / "bad.txt").write_text("slope 4.3\n")
     with pytest.raises(MeasureError):
         model.read_params(tmp_path / "bad.txt")
+
+
+RUN_TEXT = "bit_errors = 0\nbits_checked = 35\nerr_bits = 0\nfirst_bit_us = 3.3200\n"
+
+
+def fake_vvp(monkeypatch, text, status=0):
+    def run(command, **options):
+        return subprocess.CompletedProcess(command, status, stdout=text, stderr="")
+
+    monkeypatch.setattr(model.subprocess, "run", run)
+
+
+def test_model_run_reads_its_figures(tmp_path, monkeypatch):
+    fake_vvp(monkeypatch, RUN_TEXT)
+    found = model.run_model(tmp_path / "model.vvp", tmp_path / "run", {"seed": 1}, 4, 10e6)
+    assert (found["bit_errors"], found["bits_checked"], found["err_bits"]) == (0, 35, 0)
+
+
+@pytest.mark.parametrize("text, message", [
+    (RUN_TEXT.replace("err_bits = 0", "err_bits = 2"), "flagged 2 bits"),
+    (RUN_TEXT.replace("err_bits = 0\n", ""), "err_bits"),
+    (RUN_TEXT.replace("err_bits = 0", "err_bits = x"), "no number"),
+    (RUN_TEXT.replace("bits_checked = 35", "bits_checked = 0"), "checked no bits"),
+])
+def test_model_run_refuses_flags_and_garbled_figures(tmp_path, monkeypatch, text, message):
+    fake_vvp(monkeypatch, text)
+    with pytest.raises(MeasureError, match=message):
+        model.run_model(tmp_path / "model.vvp", tmp_path / "run", {"seed": 1}, 4, 10e6)
+
+
+def test_failed_model_run_is_refused(tmp_path, monkeypatch):
+    fake_vvp(monkeypatch, RUN_TEXT, status=1)
+    with pytest.raises(MeasureError, match="failed"):
+        model.run_model(tmp_path / "model.vvp", tmp_path / "run", {"seed": 1}, 4, 10e6)

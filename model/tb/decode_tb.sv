@@ -5,7 +5,7 @@ module decode_tb;
     localparam int LEAD = 36;
     localparam int PATTERN_BITS = 32;
     localparam int TRAIL = 4;
-    localparam int LATENCY = 2;
+    localparam int LATENCY = 3;
 
     real freq_hz;
     real alpha_pct;
@@ -16,7 +16,7 @@ module decode_tb;
 
     wire  din;
     logic rst_n;
-    logic data, strobe, valid;
+    logic data, strobe, valid, err;
 
     decoder dut (.*);
 
@@ -27,15 +27,18 @@ module decode_tb;
     // strobed bits
     realtime strobe_time [$];
     logic    strobe_data [$];
+    logic    strobe_err [$];
 
     always @(posedge strobe) begin
         strobe_time.push_back($realtime);
         strobe_data.push_back(data);
+        strobe_err.push_back(err);
     end
 
     // bit errors: wrong, missing and extra strobes, from the first strobe's bit
     // (or the pattern's first bit, whichever comes first) to the last checked bit
-    int wrong, missing, extra, start, last;
+    // flagged: strobes in that range with err high, extra strobes included
+    int wrong, missing, extra, flagged, start, last;
 
     task automatic count_errors();
         int next;
@@ -55,6 +58,7 @@ module decode_tb;
         wrong = 0;
         missing = 0;
         extra = 0;
+        flagged = 0;
         next = 0;
         for (int pulse = start; pulse <= last; pulse++) begin
             realtime centre;
@@ -68,6 +72,8 @@ module decode_tb;
             while (next < strobe_time.size() && strobe_time[next] < centre + period_ns / 2) begin
                 if (found == 0)
                     value = strobe_data[next];
+                if (strobe_err[next] !== 1'b0)
+                    flagged++;
                 found++;
                 next++;
             end
@@ -113,6 +119,7 @@ module decode_tb;
         $display("wrong_bits = %0d", wrong);
         $display("missing_bits = %0d", missing);
         $display("extra_bits = %0d", extra);
+        $display("err_bits = %0d", flagged);
         $display("trim_code0 = %0d", dut.control.trim0);
         $display("trim_code1 = %0d", dut.control.trim1);
         $display("trim_code2 = %0d", dut.control.trim2);

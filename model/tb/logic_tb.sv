@@ -5,16 +5,19 @@ module logic_tb;
     localparam int LEAD = 36;
     localparam int PATTERN_BITS = 127;
     localparam int TRAIL = 4;
-    localparam int LATENCY = 2;
+    localparam int LATENCY = 3;
     localparam int SYNC_EDGES = 2;
     localparam int TRIM_BITS = 6;
 
     // slice j decides at edges SYNC_EDGES + 4 + j + 4i, and cal opens with the last decision of slice 3
     localparam int CAL_OPEN_EDGE = SYNC_EDGES + 4 + 3 + 4 * (TRIM_BITS - 1);
-    localparam int FIRST_BIT_EDGE = CAL_OPEN_EDGE + 3;
+    localparam int FIRST_BIT_EDGE = CAL_OPEN_EDGE + 4;
 
     localparam real SETUP_NS = 30.0;
     localparam real HOLD_NS = 40.0;
+
+    // least distance of a pulse width from a flag threshold, as a share of the period
+    localparam real FLAG_MARGIN = 0.01;
 
     localparam int P = 0, S = 1, C = 2, R = 3;
 
@@ -24,7 +27,7 @@ module logic_tb;
 
     wire  din;
     logic rst_n;
-    logic data, strobe, valid;
+    logic data, strobe, valid, err;
 
     decoder dut (.*);
 
@@ -71,6 +74,25 @@ module logic_tb;
             2: return dut.slice2.lsb_mv;
             default: return dut.slice3.lsb_mv;
         endcase
+    endfunction
+
+    // expected flags
+    // A pulse is out of range when its width or its low time is not above the
+    // model's threshold. Widths from set_width replace the bench deviation.
+    function automatic real width_of(input int pulse);
+        real share;
+        if (source.has_width(pulse))
+            share = source.width_share[pulse];
+        else
+            share = 0.5 + (source.sent[pulse] ? alpha_pct : -alpha_pct) / 100.0;
+        return share + dut.input_edges.width_error_ns / period_ns;
+    endfunction
+
+    function automatic bit out_of_range(input int pulse);
+        real width, threshold;
+        width = width_of(pulse);
+        threshold = dut.slice0.flag_share;
+        return !(width > threshold && 1.0 - width > threshold);
     endfunction
 
     // reference schedule
@@ -132,7 +154,7 @@ module logic_tb;
     int         since_release = 0;
     logic [5:0] cal_codes [4];
     logic [3:0] first_clean;
-    logic [3:0] previous_c;
+    logic [3:0] previous_r;
     int         strobes_in_period;
 
     always @(posedge ef)
@@ -151,7 +173,7 @@ module logic_tb;
             check(cal === 1'b1, "cal closed while rst_n is low");
             for (int j = 0; j < 4; j++)
                 check(trim[j] === 6'd32, $sformatf("slice %0d code 32 while rst_n is low", j));
-            check(data === 1'b0 && valid === 1'b0, "data and valid low while rst_n is low");
+            check(data === 1'b0 && valid === 1'b0 && err === 1'b0, "data, valid and err low while rst_n is low");
         end else begin
             for (int j = 0; j < 4; j++) begin
                 int role;
@@ -179,35 +201,54 @@ module logic_tb;
 
             check(valid === (n >= FIRST_BIT_EDGE), $sformatf("valid %b after edge %0d", valid, n));
             if (n == FIRST_BIT_EDGE)
-                check(previous_c == first_clean,
-                      $sformatf("valid rises after c was %b, and the first slice in P after cal opened is %b",
-                                previous_c, first_clean));
-            if (n < FIRST_BIT_EDGE)
+                check(previous_r == first_clean,
+                      $sformatf("valid rises after r was %b, and the first slice in P after cal opened is %b",
+                                previous_r, first_clean));
+            if (n < FIRST_BIT_EDGE) begin
                 check(data === 1'b0, $sformatf("data low before valid, after edge %0d", n));
+                check(err === 1'b0, $sformatf("err low before valid, after edge %0d", n));
+            end
             if (n > FIRST_BIT_EDGE)
                 check(strobes_in_period == 1,
                       $sformatf("%0d strobes in the period before edge %0d", strobes_in_period, n));
         end
-        previous_c = c;
+        previous_r = r;
         strobes_in_period = 0;
     end
 
     // strobe and data timing
+    // An out-of-range pulse leaves less than the setup or hold time, so there
+    // the limit is its own low time before a strobe or high time after one.
     realtime data_changed = 0.0;
     realtime last_strobe = -1.0e9;
     realtime last_rise = -1.0e9;
+    realtime last_fall = -1.0e9;
     int      bits_checked = 0;
+    int      flagged_bits = 0;
+
+    function automatic real least(input real a, input real b);
+        return a < b ? a : b;
+    endfunction
+
+    function automatic real magnitude(input real value);
+        return value < 0.0 ? -value : value;
+    endfunction
 
     always @(posedge d)
         last_rise = $realtime;
 
-    always @(data)
+    always @(negedge d)
+        last_fall = $realtime;
+
+    always @(data or err)
         data_changed = $realtime;
 
-    always @(data)
-        if (rst_n === 1'b1 && valid === 1'b1)
-            check($realtime - last_strobe >= HOLD_NS,
-                  $sformatf("data changed %.2f ns after strobe", $realtime - last_strobe));
+    always @(data or err)
+        if (rst_n === 1'b1 && valid === 1'b1) begin
+            check(d === 1'b0, "data or err changed while d is high");
+            check($realtime - last_strobe >= least(HOLD_NS, last_fall - last_rise),
+                  $sformatf("data or err changed %.2f ns after strobe", $realtime - last_strobe));
+        end
 
     always @(valid)
         if (rst_n === 1'b1)
@@ -219,12 +260,17 @@ module logic_tb;
         strobes_in_period++;
         last_strobe = $realtime;
         check($realtime == last_rise, "strobe rises with d");
-        check($realtime - data_changed >= SETUP_NS,
+        check($realtime - data_changed >= least(SETUP_NS, $realtime - last_fall),
               $sformatf("data stable for only %.2f ns before strobe", $realtime - data_changed));
         if (pulse - LATENCY >= 0 && pulse - LATENCY < source.sent.size()) begin
             check(data === source.sent[pulse - LATENCY],
                   $sformatf("bit of pulse %0d decoded %b, sent %b", pulse - LATENCY, data, source.sent[pulse - LATENCY]));
+            check(err === out_of_range(pulse - LATENCY),
+                  $sformatf("bit of pulse %0d (width %.1f%%) has err %b", pulse - LATENCY,
+                            100.0 * width_of(pulse - LATENCY), err));
             bits_checked++;
+            if (err === 1'b1)
+                flagged_bits++;
         end else
             check(1'b0, $sformatf("strobe at pulse %0d outside the sequence", pulse));
     end
@@ -234,6 +280,12 @@ module logic_tb;
     // first release is that of the decode bench. The second reset falls in the
     // data just before a rising edge and is released at another phase of the
     // period, so the whole schedule is checked again.
+    // Out-of-range pulses fall in calibration, on the two decisions dropped at
+    // the hand-over and among the data of both releases. The second release's
+    // first bit (pulse 131) is one of them.
+    int  short_long [] = '{12, 21, 31, 32, 45, 58, 71, 84, 112, 121, 129, 130, 131, 146, 155, 160};
+    real short_long_share [] = '{0.15, 0.85, 0.22, 0.78, 0.15, 0.85, 0.22, 0.78,
+                                 0.85, 0.15, 0.78, 0.15, 0.22, 0.85, 0.15, 0.78};
     initial begin
         if (!$value$plusargs("freq_hz=%f", freq_hz))
             $fatal(1, "logic_tb: +freq_hz= is missing");
@@ -248,6 +300,16 @@ module logic_tb;
 
         period_ns = 1.0e9 / freq_hz;
         void'(source.build(0, 0));
+        foreach (short_long[index])
+            source.set_width(short_long[index], short_long_share[index]);
+        for (int pulse = 0; pulse < source.sent.size(); pulse++) begin
+            real width, threshold;
+            width = width_of(pulse);
+            threshold = dut.slice0.flag_share;
+            if (magnitude(width - threshold) < FLAG_MARGIN || magnitude(1.0 - width - threshold) < FLAG_MARGIN)
+                $fatal(1, "logic_tb: pulse %0d of width %.2f%% lies within %g%% of a flag threshold at %.2f%%",
+                       pulse, 100.0 * width, 100.0 * FLAG_MARGIN, 100.0 * threshold);
+        end
 
         rst_n = 1'b0;
         fork
@@ -262,6 +324,7 @@ module logic_tb;
 
         check(bits_checked > 0, "no bit was decoded");
         $display("bits_checked = %0d", bits_checked);
+        $display("flagged_bits = %0d", flagged_bits);
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);
         $finish(0);

@@ -10,7 +10,7 @@ module reset_tb;
 
     logic din = 1'b0;
     logic rst_n;
-    logic data, strobe, valid;
+    logic data, strobe, valid, err;
 
     decoder dut (.*);
 
@@ -44,9 +44,11 @@ module reset_tb;
         count_unknown(dut.control.trim3, 6, {"trim3 ", when});
         count_unknown(dut.control.data, 1, {"controller data ", when});
         count_unknown(dut.control.valid, 1, {"controller valid ", when});
+        count_unknown(dut.control.err, 1, {"controller err ", when});
         count_unknown(data, 1, {"data ", when});
         count_unknown(valid, 1, {"valid ", when});
         count_unknown(strobe, 1, {"strobe ", when});
+        count_unknown(err, 1, {"err ", when});
     endtask
 
     // at each ef after a release, both before and after the flip-flops move

@@ -8,6 +8,7 @@ reset_offsets = "mixed_signs"
 [model]
 slope_v_per_us = 4.3
 ratio_shift_pct = 0
+flag_shift_pct = 0
 width_error_ns = 0
 lsb_mv = 0.8
 noise_mv = 0
