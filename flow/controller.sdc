@@ -2,14 +2,15 @@ source /opt/signoff/sdc.tcl
 
 # ef is the falling-edge pulse of a 9 to 11 MHz input, so its shortest period is 90.9 ns.
 # 80 ns leaves 12% for input jitter. Outputs must settle within 10 ns of ef, the delay that
-# the decoder is shown to tolerate, and a comparator decision may arrive up to 40 ns after ef.
+# the decoder is shown to tolerate, and a comparator decision or flag may arrive up to 40 ns
+# after ef.
 set period 80.0
 create_clock -name ef -period $period [get_ports ef]
 set_clock_uncertainty -setup 0.5 [get_clocks ef]
 set_clock_uncertainty -hold 0.1 [get_clocks ef]
 
 # port drive and load
-set data_inputs [get_ports {cmp[*]}]
+set data_inputs [get_ports {cmp[*] fw[*] fl[*]}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [concat $data_inputs [get_ports rst_n]]
 set_load 0.02 [all_outputs]
 

@@ -16,9 +16,9 @@ LIBRARY = "sky130_fd_sc_hd"
 LIBERTY = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 CELL_SPICE = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
-INPUTS = ["ef", "rst_n"] + [f"cmp{j}" for j in range(4)]
+INPUTS = ["ef", "rst_n"] + [f"{name}{j}" for name in ("cmp", "fw", "fl") for j in range(4)]
 ROLES = [f"{role}{j}" for role in "pscr" for j in range(4)] + ["cal"]
-CODES = [f"trim{j}_{k}" for j in range(4) for k in range(6)] + ["data", "valid"]
+CODES = [f"trim{j}_{k}" for j in range(4) for k in range(6)] + ["data", "valid", "err"]
 PORTS = INPUTS + ROLES + CODES + ["vdd", "vss"]
 
 INPUT_BUFFER = {name: "buf_1" for name in INPUTS}

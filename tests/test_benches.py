@@ -124,3 +124,79 @@ def test_a_leftover_decoder_instance_is_caught():
     found["xdut"] = {"cell": "decoder", "nets": [], "params": []}
     with pytest.raises(AssertionError):
         check_against_decoder(found)
+
+
+# controller views
+
+CONTROLLER_PORTS = (
+    ["ef", "rst_n"]
+    + [f"{name}{j}" for name in ("cmp", "fw", "fl") for j in range(4)]
+    + [f"{role}{j}" for role in "pscr" for j in range(4)]
+    + ["cal"]
+    + [f"trim{j}_{k}" for j in range(4) for k in range(6)]
+    + ["data", "valid", "err", "vdd", "vss"]
+)
+
+
+def subckt_ports(text, name):
+    for line in logical_lines(text):
+        words = line.split()
+        if words[0].lower() == ".subckt" and words[1] == name:
+            return [word for word in words[2:] if "=" not in word]
+    raise AssertionError(f"no subcircuit {name}")
+
+
+def cosim_vectors(text):
+    """Signal of every bit of each wrapper vector, most significant bit first."""
+    widths = {name: int(high) + 1 for high, name in re.findall(r"logic\s*\[(\d+):0\]\s*(\w+)", text)}
+    bits = {name: [None] * width for name, width in widths.items()}
+    for port, vector, high, low in re.findall(r"\.(\w+)\s*\((\w+)\[(\d+)(?::(\d+))?\]\)", text):
+        low = low or high
+        for offset, bit in enumerate(range(int(low), int(high) + 1)):
+            if high == low:
+                signal = port
+            elif port.startswith("trim"):
+                signal = f"{port}_{offset}"
+            else:
+                signal = f"{port}{offset}"
+            assert bit < len(bits[vector]), f"{vector}[{bit}] lies outside the vector"
+            assert bits[vector][bit] is None, f"{vector}[{bit}] is mapped twice"
+            bits[vector][bit] = signal
+    for vector, signals in bits.items():
+        assert None not in signals, f"{vector} has unmapped bits"
+        assert len(signals) <= 32, f"{vector} is wider than one word"
+    return {vector: signals[::-1] for vector, signals in bits.items()}
+
+
+def check_cosim_lists(circuit, wrapper):
+    vectors = cosim_vectors(wrapper)
+    lines = [line for line in logical_lines(circuit) if line.startswith("alogic")]
+    assert len(lines) == 1, "one d_cosim instance"
+    inputs, outputs = re.findall(r"\[([^\]]*)\]", lines[0])
+    assert inputs.split() == [f"{signal}_d" for signal in vectors["in_bits"]]
+    assert outputs.split() == [f"{signal}_q" for signal in vectors["out_roles"] + vectors["out_codes"]]
+
+
+def test_controller_views_share_one_port_order():
+    from scripts import controller_cells
+
+    assert subckt_ports((ROOT / "circuits" / "controller.sp").read_text(), "controller") == CONTROLLER_PORTS
+    power = (ROOT / "benches" / "power.sp").read_text()
+    assert subckt_ports(power, "controller") == CONTROLLER_PORTS
+    wrapper = [line for line in logical_lines(power) if line.startswith("xcells")]
+    assert len(wrapper) == 1 and wrapper[0].split()[1:-1] == CONTROLLER_PORTS
+    assert controller_cells.PORTS == CONTROLLER_PORTS
+
+
+def test_cosim_lists_follow_the_wrapper():
+    check_cosim_lists((ROOT / "circuits" / "controller.sp").read_text(),
+                      (ROOT / "rtl" / "controller_cosim.sv").read_text())
+
+
+def test_swapped_cosim_bits_are_caught():
+    circuit = (ROOT / "circuits" / "controller.sp").read_text().replace("fw0_d cmp3_d", "cmp3_d fw0_d")
+    with pytest.raises(AssertionError):
+        check_cosim_lists(circuit, (ROOT / "rtl" / "controller_cosim.sv").read_text())
+    wrapper = (ROOT / "rtl" / "controller_cosim.sv").read_text().replace("out_codes[26]", "out_codes[27]")
+    with pytest.raises(AssertionError):
+        check_cosim_lists((ROOT / "circuits" / "controller.sp").read_text(), wrapper)
