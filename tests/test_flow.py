@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import pytest
@@ -6,6 +7,7 @@ from discrim import flow
 from discrim.decode import MeasureError
 
 CASES = Path(__file__).parent / "cases" / "flow"
+ROOT = Path(__file__).resolve().parent.parent
 
 
 def test_corner_log_gives_slack_and_antennas():
@@ -44,3 +46,18 @@ def test_unfinished_drc_report_is_refused():
     with pytest.raises(MeasureError, match="incomplete"):
         flow.parse_drc("<?xml version=\"1.0\"?>\n<report-database>\n <items>\n")
     assert flow.parse_drc("<report-database><items><item></item></items></report-database>") == 1
+
+
+def unbudgeted_inputs(rtl, sdc):
+    """Controller inputs besides the clock and reset that the SDC's data_inputs leave out."""
+    inputs = set(re.findall(r"^\s*input\s+logic\s*(?:\[[^\]]*\])?\s*(\w+)", rtl, re.M)) - {"ef", "rst_n"}
+    match = re.search(r"^set data_inputs \[get_ports \{([^}]*)\}\]", sdc, re.M)
+    assert match, "no data_inputs line in the SDC"
+    return inputs - {pattern.split("[")[0] for pattern in match.group(1).split()}
+
+
+def test_every_controller_input_has_a_budget():
+    rtl = (ROOT / "rtl" / "controller.sv").read_text()
+    sdc = (ROOT / "flow" / "controller.sdc").read_text()
+    assert unbudgeted_inputs(rtl, sdc) == set()
+    assert unbudgeted_inputs(rtl, sdc.replace(" fl[*]", "")) == {"fl"}
