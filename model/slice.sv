@@ -29,8 +29,8 @@ module slice #(
     // C2 over C1, so that the boundary lies at (50 + ratio_shift_pct)% of the period
     real c2_over_c1;
 
-    // flag unit over C1, scaled by the current ratio, so that both flag
-    // thresholds lie at (25 + flag_shift_pct)% of the period
+    // share of the period over which W or L charges a flag unit to V1, so
+    // accepted widths run from flag_share to 1 - flag_share of the period
     real flag_share;
 
     real v1;
