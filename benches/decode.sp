@@ -1,7 +1,7 @@
 decode: reset, calibration and the 32-bit pattern through the whole decoder
 .param freq=10e6
 .param alpha=4
-.param step=0.5n
+.param step=2n
 .param ctrl_delay=1n
 .param periods=71
 

@@ -28,20 +28,20 @@ xbias ibias vbp vbpc vbpt vbn vdd 0 bias
 xquad vbp vbpc vbpt p0 p1 p2 p3 s0 s1 s2 s3
 + c0 c1 c2 c3 r0 r1 r2 r3 cal d er ef
 + trimp0 trimn0 trimp1 trimn1 trimp2 trimn2 trimp3 trimn3
-+ cmp0 cmp1 cmp2 cmp3 vdd 0 quad
++ cmp0 cmp1 cmp2 cmp3 fw0 fw1 fw2 fw3 fl0 fl1 fl2 fl3 vdd 0 quad
 
 xdac0 trim0_0 trim0_1 trim0_2 trim0_3 trim0_4 trim0_5 trimp0 trimn0 vbn vdd 0 trimdac
 xdac1 trim1_0 trim1_1 trim1_2 trim1_3 trim1_4 trim1_5 trimp1 trimn1 vbn vdd 0 trimdac
 xdac2 trim2_0 trim2_1 trim2_2 trim2_3 trim2_4 trim2_5 trimp2 trimn2 vbn vdd 0 trimdac
 xdac3 trim3_0 trim3_1 trim3_2 trim3_3 trim3_4 trim3_5 trimp3 trimn3 vbn vdd 0 trimdac
 
-xcontrol ef rst_n cmp0 cmp1 cmp2 cmp3 p0 p1 p2 p3
+xcontrol ef rst_n cmp0 cmp1 cmp2 cmp3 fw0 fw1 fw2 fw3 fl0 fl1 fl2 fl3 p0 p1 p2 p3
 + s0 s1 s2 s3 c0 c1 c2 c3 r0 r1 r2 r3 cal
 + trim0_0 trim0_1 trim0_2 trim0_3 trim0_4 trim0_5
 + trim1_0 trim1_1 trim1_2 trim1_3 trim1_4 trim1_5
 + trim2_0 trim2_1 trim2_2 trim2_3 trim2_4 trim2_5
 + trim3_0 trim3_1 trim3_2 trim3_3 trim3_4 trim3_5
-+ data valid vdd 0 controller delay={ctrl_delay}
++ data valid err vdd 0 controller delay={ctrl_delay}
 
 xstrobe d valid 0 0 vdd vdd strobe sky130_fd_sc_hd__and2_2
 
@@ -49,6 +49,7 @@ xstrobe d valid 0 0 vdd vdd strobe sky130_fd_sc_hd__and2_2
 xload_data data 0 0 vdd vdd data_in sky130_fd_sc_hd__inv_2
 xload_strobe strobe 0 0 vdd vdd strobe_in sky130_fd_sc_hd__inv_2
 xload_valid valid 0 0 vdd vdd valid_in sky130_fd_sc_hd__inv_2
+xload_err err 0 0 vdd vdd err_in sky130_fd_sc_hd__inv_2
 
 * about 1800 devices with the six-bit trim DACs, where klu takes about a quarter off
 * the run time (ten periods at tt, 154 s against 110 s, with the DAC units written out)
@@ -57,12 +58,12 @@ xload_valid valid 0 0 vdd vdd valid_in sky130_fd_sc_hd__inv_2
 .control
 set num_threads=1
 let tstop = periods*per
-save v(src) v(rst_n) v(strobe) v(data) v(valid) i(vdd) v(xquad.xslice0.c1) v(xquad.xslice0.c2) v(xquad.xslice1.c1) v(xquad.xslice1.c2) v(xquad.xslice2.c1) v(xquad.xslice2.c2) v(xquad.xslice3.c1) v(xquad.xslice3.c2)
+save v(src) v(rst_n) v(strobe) v(data) v(valid) v(err) i(vdd) v(xquad.xslice0.c1) v(xquad.xslice0.c2) v(xquad.xslice1.c1) v(xquad.xslice1.c2) v(xquad.xslice2.c1) v(xquad.xslice2.c2) v(xquad.xslice3.c1) v(xquad.xslice3.c2)
 tran $&step $&tstop
 echo "supply_v = $&supply"
 echo "per $&per vdd $&supply alpha $&alpha" > decode_params.txt
 set wr_singlescale
 set wr_vecnames
-wrdata decode_waves.txt v(src) v(rst_n) v(strobe) v(data) v(valid) i(vdd)
+wrdata decode_waves.txt v(src) v(rst_n) v(strobe) v(data) v(valid) v(err) i(vdd)
 + v(xquad.xslice0.c1) v(xquad.xslice0.c2) v(xquad.xslice1.c1) v(xquad.xslice1.c2) v(xquad.xslice2.c1) v(xquad.xslice2.c2) v(xquad.xslice3.c1) v(xquad.xslice3.c2)
 .endc

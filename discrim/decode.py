@@ -6,8 +6,9 @@ import os
 import sys
 from pathlib import Path
 
-LATENCY = 2
-WAVE_NAMES = ("src", "rst_n", "strobe", "data", "valid")
+# data and err leave the controller one period after the decision, once the flags are in
+LATENCY = 3
+WAVE_NAMES = ("src", "rst_n", "strobe", "data", "valid", "err")
 SUPPLY_NAMES = ("i(vdd)",)
 POWER_PERIODS = 12
 PARTIAL_MINIMUM = 8
@@ -145,6 +146,7 @@ def bit_errors(waves, vdd, per, first_pulse, bits, before=(), partial=False):
 
     wrong = missing = extra = 0
     decoded = []
+    marks = []
     for pulse in range(start, last + 1):
         bit = sent[pulse - offset]
         centre = rises[pulse + LATENCY]
@@ -152,10 +154,13 @@ def bit_errors(waves, vdd, per, first_pulse, bits, before=(), partial=False):
         if not inside:
             missing += 1
             decoded.append(None)
+            marks.append(None)
             continue
         extra += len(inside) - 1
         value = int(value_at(waves["time"], waves["data"], inside[0]) > vdd / 2)
         decoded.append(value)
+        if "err" in waves:
+            marks.append(int(value_at(waves["time"], waves["err"], inside[0]) > vdd / 2))
         wrong += value != bit
     return {
         "wrong": wrong,
@@ -163,6 +168,7 @@ def bit_errors(waves, vdd, per, first_pulse, bits, before=(), partial=False):
         "extra": extra,
         "errors": wrong + missing + extra,
         "decoded": decoded,
+        "marks": marks,
         "checked": sent[start - offset:last + 1 - offset],
         "end": rises[last + LATENCY],
     }
@@ -175,6 +181,27 @@ def pattern_errors(waves, params, partial=False):
     sequence = stimulus.bit_sequence(stimulus.DEFAULT_LEAD, 0)
     lead, bits = sequence[:stimulus.DEFAULT_LEAD], sequence[stimulus.DEFAULT_LEAD:]
     return bit_errors(waves, params["vdd"], params["per"], stimulus.DEFAULT_LEAD, bits, lead, partial)
+
+
+def tail_errors(waves, params):
+    """Bits and error marks over the out-of-range tail, or None where the run stops before its last strobe.
+
+    An out-of-range pulse must be marked and keep its main decision in data, and
+    every valid bit around it must decode unmarked."""
+    from discrim import stimulus
+
+    tail = stimulus.tail_sequence(stimulus.PATTERN_BITS)
+    first = stimulus.DEFAULT_LEAD + stimulus.PATTERN_BITS
+    rises = crossings(waves["time"], waves["src"], INPUT_LEVEL * params["vdd"])
+    last = first + len(tail) - 1
+    if len(rises) <= last + LATENCY or waves["time"][-1] < rises[last + LATENCY] + params["per"] / 2:
+        return None
+    bits = [int(entry > 0.5) if isinstance(entry, stimulus.Width) else entry for entry in tail]
+    result = bit_errors(waves, params["vdd"], params["per"], first, bits)
+    wanted = [int(isinstance(entry, stimulus.Width)) for entry in tail]
+    result["mark_errors"] = sum(mark != want for mark, want in zip(result["marks"], wanted))
+    result["marked"] = sum(mark == 1 for mark in result["marks"])
+    return result
 
 
 def first_bit_delay(waves, vdd):
@@ -223,6 +250,7 @@ def main(argv=None):
         params = read_params(folder / "decode_params.txt")
         waves = read_waves(folder / "decode_waves.txt", WAVE_NAMES + SUPPLY_NAMES + CAPACITOR_NAMES)
         result = pattern_errors(waves, params, args.partial)
+        tail = tail_errors(waves, params)
         delay = first_bit_delay(waves, params["vdd"])
         release = crossings(waves["time"], waves["rst_n"], params["vdd"] / 2)[-1]
         start = release + delay
@@ -240,6 +268,14 @@ def main(argv=None):
     print(f"missing_bits = {result['missing']}")
     print(f"extra_bits = {result['extra']}")
     print(f"bit_errors = {result['errors']}")
+    if result["marks"]:
+        print(f"err_bits = {sum(mark == 1 for mark in result['marks'])}")
+    if tail is not None:
+        marks = "".join("-" if mark is None else str(mark) for mark in tail["marks"])
+        print(f"tail decoded {''.join('-' if value is None else str(value) for value in tail['decoded'])} err {marks}")
+        print(f"tail_bit_errors = {tail['errors']}")
+        print(f"tail_err_errors = {tail['mark_errors']}")
+        print(f"tail_err_marks = {tail['marked']}")
     print(f"first_bit_us = {delay * 1e6:.4f}")
     print(f"{'power_uw' if args.whole else 'analog_power_uw'} = {power * 1e6:.2f}")
     print(f"vcap_max_mv = {1e3 * highest:.2f}")

@@ -10,9 +10,12 @@ BITS = [1, 0, 0, 1, 1, 1, 0, 1, 0, 0, 0, 1, 1, 0, 1, 0, 1, 1, 0, 0, 1, 0, 1, 1, 
 FIRST = 5
 
 
-def make_waves(bits=BITS, first=FIRST, latency=2, flip=(), drop=(), double=(), invert=False,
-               release=330e-9, valid_from=None, stop_pulses=None, step=0.5e-9):
-    """Piecewise-linear waveforms of a decoder that strobes pulse n's bit on pulse n + latency."""
+def make_waves(bits=BITS, first=FIRST, latency=decode.LATENCY, flip=(), drop=(), double=(), invert=False,
+               release=330e-9, valid_from=None, stop_pulses=None, step=0.5e-9, widths=None, marked=()):
+    """Piecewise-linear waveforms of a decoder that strobes pulse n's bit on pulse n + latency.
+
+    widths, where given, replaces the pulse widths (shares of the period) of
+    the whole sequence, and marked names the bits whose err is high."""
     total = first + len(bits) + latency + 2 if stop_pulses is None else stop_pulses
     sequence = [0] * first + list(bits) + [0] * (latency + 2)
     valid_from = first + latency - 1 if valid_from is None else valid_from
@@ -20,6 +23,8 @@ def make_waves(bits=BITS, first=FIRST, latency=2, flip=(), drop=(), double=(), i
     for pulse in range(total):
         rise = (pulse + 0.5) * PER
         width = 0.54 * PER if sequence[pulse] else 0.46 * PER
+        if widths is not None and pulse < len(widths):
+            width = widths[pulse] * PER
         events["src"].append((rise, width))
         reported = pulse - latency
         if pulse >= valid_from and reported - first not in drop:
@@ -41,6 +46,7 @@ def make_waves(bits=BITS, first=FIRST, latency=2, flip=(), drop=(), double=(), i
         return out
 
     data = []
+    err = []
     for instant in time:
         pulse = int(instant // PER)
         # data moves on the falling edge before its strobe
@@ -52,11 +58,13 @@ def make_waves(bits=BITS, first=FIRST, latency=2, flip=(), drop=(), double=(), i
         if invert:
             bit ^= 1
         data.append(VDD * bit)
+        err.append(VDD if index in marked else 0.0)
     return {
         "time": time,
         "src": pulses(events["src"], 0.7 * VDD),
         "strobe": pulses(events["strobe"], VDD),
         "data": data,
+        "err": err,
         "valid": [VDD if instant >= (valid_from + 0.4) * PER else 0.0 for instant in time],
         "rst_n": [VDD if instant >= release else 0.0 for instant in time],
         "i(vdd)": [-100e-6 if instant % PER < PER / 2 else -50e-6 for instant in time],
@@ -86,12 +94,14 @@ def test_inverted_data_fails_every_bit():
 
 
 def test_wrong_latency_is_caught():
-    result = decode.bit_errors(make_waves(latency=3), VDD, PER, FIRST, BITS)
+    result = decode.bit_errors(make_waves(latency=decode.LATENCY - 1), VDD, PER, FIRST, BITS)
+    assert result["errors"] >= 10
+    result = decode.bit_errors(make_waves(latency=decode.LATENCY + 1), VDD, PER, FIRST, BITS)
     assert result["errors"] >= 10
 
 
 def test_late_valid_counts_missing_bits():
-    result = decode.bit_errors(make_waves(valid_from=FIRST + 6), VDD, PER, FIRST, BITS)
+    result = decode.bit_errors(make_waves(valid_from=FIRST + decode.LATENCY + 4), VDD, PER, FIRST, BITS)
     assert result["missing"] == 4
 
 
@@ -107,7 +117,7 @@ def test_lost_bit_after_valid_shows_in_the_lead():
 
 def test_valid_inside_the_lead_checks_from_the_first_strobe():
     lead = [0, 1, 0, 1, 0, 1]
-    waves = make_waves(bits=lead + BITS, valid_from=FIRST + 4 + 2)
+    waves = make_waves(bits=lead + BITS, valid_from=FIRST + 4 + decode.LATENCY)
     result = decode.bit_errors(waves, VDD, PER, FIRST + len(lead), BITS, before=lead)
     assert result["errors"] == 0
     assert len(result["checked"]) == 2 + len(BITS)
@@ -131,7 +141,7 @@ def test_truncated_waveform_fails():
 
 def test_first_bit_delay_known_answer():
     waves = make_waves(release=330e-9)
-    first_strobe = (FIRST + 1 + 0.5) * PER
+    first_strobe = (FIRST + decode.LATENCY - 1 + 0.5) * PER
     assert decode.first_bit_delay(waves, VDD) == pytest.approx(first_strobe - 330e-9, abs=1e-9)
     later = make_waves(release=130e-9)
     assert decode.first_bit_delay(later, VDD) == pytest.approx(first_strobe - 130e-9, abs=1e-9)
@@ -194,7 +204,7 @@ def test_main_prints_figures(tmp_path, capsys, monkeypatch):
 
 def test_main_catches_a_bit_lost_as_valid_rises(tmp_path, capsys):
     lead = decode_first()
-    waves = make_waves(first=0, bits=sequence(), step=1e-9, valid_from=lead - 3, flip={lead - 4})
+    waves = make_waves(first=0, bits=sequence(), step=1e-9, valid_from=lead - 2, flip={lead - 4})
     for name in decode.CAPACITOR_NAMES:
         waves[name] = [0.3] * len(waves["time"])
     write_waves(tmp_path / "decode_waves.txt", waves, ALL_NAMES)
@@ -267,3 +277,52 @@ def test_extracted_capacitor_names_are_read(tmp_path):
     (tmp_path / "waves.txt").write_text(" ".join(names) + "\n" + "\n".join(rows) + "\n")
     waves = decode.read_waves(tmp_path / "waves.txt", ("src", "xquad.xslice0.c1"))
     assert waves["xquad.xslice0.c1"] == [0.0, 0.1, 0.2]
+
+
+def test_error_marks_are_read_on_the_strobe():
+    result = decode.bit_errors(make_waves(marked={4, 9}), VDD, PER, FIRST, BITS)
+    assert result["errors"] == 0
+    assert [index for index, mark in enumerate(result["marks"]) if mark] == [4, 9]
+
+
+def tail_waves(flip=(), marked=None, stop_pulses=None):
+    from discrim import stimulus
+
+    tail = stimulus.tail_sequence(stimulus.PATTERN_BITS)
+    lead = stimulus.bit_sequence(stimulus.DEFAULT_LEAD, 0)
+    bits = lead + [int(entry > 0.5) if isinstance(entry, stimulus.Width) else entry for entry in tail]
+    widths = [(0.54 if bit else 0.46) for bit in lead]
+    widths += [float(entry) if isinstance(entry, stimulus.Width) else (0.54 if entry else 0.46) for entry in tail]
+    if marked is None:
+        marked = {len(lead) + index for index, entry in enumerate(tail) if isinstance(entry, stimulus.Width)}
+    return make_waves(first=0, bits=bits, step=1e-9, widths=widths, marked=marked, flip=flip,
+                      stop_pulses=stop_pulses), len(lead)
+
+
+def test_tail_marks_exactly_the_out_of_range_pulses():
+    waves, start = tail_waves()
+    result = decode.tail_errors(waves, {"per": PER, "vdd": VDD})
+    assert (result["errors"], result["mark_errors"], result["marked"]) == (0, 0, 4)
+
+
+@pytest.mark.parametrize("shift", [1, -1])
+def test_tail_mark_one_pulse_off_is_caught(shift):
+    waves, start = tail_waves()
+    from discrim import stimulus
+
+    tail = stimulus.tail_sequence(stimulus.PATTERN_BITS)
+    marked = {start + index + shift for index, entry in enumerate(tail) if isinstance(entry, stimulus.Width)}
+    waves, start = tail_waves(marked=marked)
+    result = decode.tail_errors(waves, {"per": PER, "vdd": VDD})
+    assert result["mark_errors"] == 8
+
+
+def test_tail_bit_after_a_pulse_decoded_wrong_is_caught():
+    waves, start = tail_waves(flip={start_index + 1 for start_index in [36 + 32]})
+    result = decode.tail_errors(waves, {"per": PER, "vdd": VDD})
+    assert result["errors"] == 1 and result["mark_errors"] == 0
+
+
+def test_run_that_stops_before_the_tail_has_no_tail_figure():
+    waves, start = tail_waves(stop_pulses=71)
+    assert decode.tail_errors(waves, {"per": PER, "vdd": VDD}) is None
