@@ -6,11 +6,14 @@ vdd vdd 0 {vdd}
 ib vdd ibias 5u
 xbias ibias vbp vbpc vbpt vbn vdd 0 bias
 xbranch vbp vbpc ib vdd branch
-xcapsw ib c1 c2 wunit lunit c1out c2out p s c r cal d er ef rw rl phase phasew phasel equalize done vdd 0 capsw
+xcapsw ib c1 c2 wunit lunit c1out c2out p s c r cal d er ef rw rl phase compare equalize done q qb vdd 0 capsw
 
 * the flag current and r timer load the windows and the c2 input as in the quad
 xflagbranch vbp vbpc d rw rl vdd 0 flagbranch
-xtimer ef vbpt phase phasew phasel fire outputs equalize done vdd 0 flagtimer
+xtimer ef vbpt phase compare fire outputs equalize done vdd 0 flagtimer
+* the held decision that picks the flag unit, a 0 here
+vq q 0 0
+vqb qb 0 {vdd}
 
 * the preamp is the integrators' real load, switched onto them in c
 xpreamp c2out c1out outp outn vbpt trimp trimn vdd 0 preamp

@@ -1,4 +1,4 @@
-.subckt capsw ib c1 c2 wunit lunit c1out c2out p s c r cal d er ef rw rl sa sw sl se done vdd vss
+.subckt capsw ib c1 c2 wunit lunit c1out c2out p s c r cal d er ef rw rl sa sc se done q qb vdd vss
 
 * integrating capacitors, c1 two units and c2 one
 * 15.4 um squares near 0.48 pF put v1 at 0.43 V at 10 MHz
@@ -93,12 +93,16 @@ xarmb s2 arm vss vss vdd vdd armb sky130_fd_sc_hd__nor2_1
 xlwin armb s2 vss vss vdd vdd lwin sky130_fd_sc_hd__nor2_1
 xraill rl lwin lunit vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* flag compares in r: w, then l, onto the c2 input while c1 holds the other
+* flag compare in r: one of the two units onto the c2 input while c1 holds the other
+* the held decision picks it, because a 1 has a width over half the period and a 0 a low time
+* over half, so only the other unit can fall short of v1
 * the shared phase line sits on the unit side, so a slice's c2 input meets only its own units
-xcmpw1 wunit sw wmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xcmpw2 wmid r c2out vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xcmpl1 lunit sl lmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xcmpl2 lmid r c2out vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcmpw1 wunit sc wmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcmpw2 wmid qb wsel vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcmpw3 wsel r c2out vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcmpl1 lunit sc lmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcmpl2 lmid q lsel vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcmpl3 lsel r c2out vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * flag resets with c1 and c2
 xrstw wunit clear vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42

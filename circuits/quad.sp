@@ -5,10 +5,10 @@
 
 * the flag current and the r timer serve whichever slice is in s, c or r
 xflagbranch vbp vbpc d rw rl vdd vss flagbranch
-xtimer ef vbpt sa sw sl sf eq se done vdd vss flagtimer
+xtimer ef vbpt sa sc sf eq se done vdd vss flagtimer
 
-xslice0 vbp vbpc vbpt p0 s0 c0 r0 cal d er ef rw rl sa sw sl sf eq se done trimp0 trimn0 cmp0 fw0 fl0 vdd vss slice
-xslice1 vbp vbpc vbpt p1 s1 c1 r1 cal d er ef rw rl sa sw sl sf eq se done trimp1 trimn1 cmp1 fw1 fl1 vdd vss slice
-xslice2 vbp vbpc vbpt p2 s2 c2 r2 cal d er ef rw rl sa sw sl sf eq se done trimp2 trimn2 cmp2 fw2 fl2 vdd vss slice
-xslice3 vbp vbpc vbpt p3 s3 c3 r3 cal d er ef rw rl sa sw sl sf eq se done trimp3 trimn3 cmp3 fw3 fl3 vdd vss slice
+xslice0 vbp vbpc vbpt p0 s0 c0 r0 cal d er ef rw rl sa sc sf eq se done trimp0 trimn0 cmp0 fw0 fl0 vdd vss slice
+xslice1 vbp vbpc vbpt p1 s1 c1 r1 cal d er ef rw rl sa sc sf eq se done trimp1 trimn1 cmp1 fw1 fl1 vdd vss slice
+xslice2 vbp vbpc vbpt p2 s2 c2 r2 cal d er ef rw rl sa sc sf eq se done trimp2 trimn2 cmp2 fw2 fl2 vdd vss slice
+xslice3 vbp vbpc vbpt p3 s3 c3 r3 cal d er ef rw rl sa sc sf eq se done trimp3 trimn3 cmp3 fw3 fl3 vdd vss slice
 .ends

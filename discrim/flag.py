@@ -48,7 +48,7 @@ def decisions(waves, per, vdd):
 
     Pulse n is sampled by the slice in s at its rising edge. Its main decision is
     read at the rising edge of pulse n + 2 and its flags, made in r, at the
-    rising edge of pulse n + 3. The units are read at the two fires of that r."""
+    rising edge of pulse n + 3. The units and c1 are read at the first fire of that r."""
     edges = pulses(waves, vdd)
     found = []
     for number, (rise, fall) in enumerate(edges[:-3]):
@@ -61,14 +61,11 @@ def decisions(waves, per, vdd):
             raise MeasureError(f"slice {sampler} sampled pulse {number} but is not in r after it")
         compare_fires = fires(waves, start, stop, vdd)
         units = {}
-        if len(compare_fires) >= 2:
+        if compare_fires:
             prefix = f"xquad.xslice{sampler}."
-            units = {
-                "v1_w": value_at(waves["time"], waves[prefix + "c1"], compare_fires[0]),
-                "vw": value_at(waves["time"], waves[prefix + "wunit"], compare_fires[0]),
-                "v1_l": value_at(waves["time"], waves[prefix + "c1"], compare_fires[1]),
-                "vl": value_at(waves["time"], waves[prefix + "lunit"], compare_fires[1]),
-            }
+            instant = compare_fires[0]
+            units = {name: value_at(waves["time"], waves[prefix + node], instant)
+                     for name, node in (("v1", "c1"), ("vw", "wunit"), ("vl", "lunit"))}
         found.append({
             "pulse": number,
             "slice": sampler,
@@ -101,9 +98,9 @@ def threshold_estimate(decision):
     if "vw" not in decision:
         return None
     if width < 0.4 and decision["vw"] > 0:
-        return "low", width * decision["v1_w"] / decision["vw"]
+        return "low", width * decision["v1"] / decision["vw"]
     if width > 0.6 and decision["vl"] > 0:
-        return "high", 1 - (1 - width) * decision["v1_l"] / decision["vl"]
+        return "high", 1 - (1 - width) * decision["v1"] / decision["vl"]
     return None
 
 
