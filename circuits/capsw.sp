@@ -88,9 +88,11 @@ xcl lunit vss sky130_fd_pr__cap_mim_m3_1 w=15.4 l=15.4
 xrailw rw s2 wunit vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * low-time window: armed once s2 is set, opened as the ef that ends s2 opens it, closed by the next er
+* lwin takes s2b, not s2: armb falls as s2 rises, and a gate reading s2 could see both low for a
+* moment, a glitch that at ff_hot dumped the idle rail's charge into lunit as s2 was set (0.16 V)
 xarm er armb vss vss vdd vdd arm sky130_fd_sc_hd__nor2_1
 xarmb s2 arm vss vss vdd vdd armb sky130_fd_sc_hd__nor2_1
-xlwin armb s2 vss vss vdd vdd lwin sky130_fd_sc_hd__nor2_1
+xlwin arm s2b vss vss vdd vdd lwin sky130_fd_sc_hd__and2_1
 xraill rl lwin lunit vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * flag compare in r: one of the two units onto the c2 input while c1 holds the other

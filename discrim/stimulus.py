@@ -74,6 +74,12 @@ def tail_sequence(after):
     return sequence + stream[len(TAIL_WIDTHS):]
 
 
+def after_tail(after, count):
+    """LFSR bits that follow the tail, whose strobes come after its last bit and are not judged."""
+    used = after + len(TAIL_WIDTHS) + 2
+    return prbs7(used + count)[used:]
+
+
 def _count(value, name):
     if isinstance(value, bool) or not isinstance(value, int):
         raise ValueError(f"{name} must be a whole number of bits, got {value!r}")
@@ -215,7 +221,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m discrim.stimulus", description="write the decoder input PWL")
     parser.add_argument("--lead", type=_non_negative, default=DEFAULT_LEAD, help="LFSR bits before the pattern")
     parser.add_argument("--trail", type=_non_negative, default=DEFAULT_TRAIL, help="LFSR bits after the pattern")
-    parser.add_argument("--tail", action="store_true", help="out-of-range pulses and valid bits in place of the trail")
+    parser.add_argument("--tail", action="store_true", help="out-of-range pulses and valid bits between the pattern and the trail")
     parser.add_argument("--name", default="vdin", help="source name")
     parser.add_argument("--plus", default="src", help="positive node")
     parser.add_argument("--minus", default="0", help="negative node")
@@ -225,7 +231,7 @@ def main(argv=None):
 
     try:
         if args.tail:
-            bits = bit_sequence(args.lead, 0) + tail_sequence(PATTERN_BITS)
+            bits = bit_sequence(args.lead, 0) + tail_sequence(PATTERN_BITS) + after_tail(PATTERN_BITS, args.trail)
         else:
             bits = bit_sequence(args.lead, args.trail)
         lines = source_lines(args.name, args.plus, args.minus, bits)

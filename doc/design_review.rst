@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed once before design by hand calculation, and a second time on the plan and the specification alone. V1 to V9 come from a review after the first whole-circuit landing, of its netlists, benches, figures and pending list. Each finding below names the failing case, its severity, the fix taken in the circuit or logic, and the bench or run that covers it in this project. A finding whose covering part is not built yet names the pending entry that holds it open.
+The plan was reviewed once before design by hand calculation, and a second time on the plan and the specification alone. V1 to V9 come from a review after the first whole-circuit landing, of its netlists, benches, figures and pending list. F1 to F9 come from a third review, after every row of the specification was met, of the plan for the error flag, amplitude tracking and the CI's CPU time, and of that landing's own notes. Each finding below names the failing case, its severity, the fix taken in the circuit or logic, and the bench or run that covers it in this project. A finding whose covering part is not built yet names the pending entry that holds it open.
 
 .. list-table::
    :header-rows: 1
@@ -112,3 +112,48 @@ The plan was reviewed once before design by hand calculation, and a second time 
      - Costs CI time
      - The power deck runs 50 periods, which its power window and decoded bits need, and shares its testbench body with the decode deck.
      - The CI time of the clean-clone run in the README
+   * - F1
+     - At ss_cold and 11 MHz, a bit at 50% followed by a 10% pulse leaves 9.1 ns between the main decision and the next ef for three latch decisions and two preamp recoveries, and a single hold latch would keep the last flag as data.
+     - Blocks the flag and data
+     - Both flag decisions come in R, before the discharge, on a five-stage transistor-level timer started by ef. Only the unit that the held decision picks is compared (L after a 1, W after a 0), and the other flag is set. Each flag has its own latch and output, written through feet gated by r and the timer's compare phase, so the hold latch is never written in R.
+     - ``flag`` bench of the quad (row ``flag_wrong`` at the three corners, ``flag_main_decisions``), and the decode run with an out-of-range tail (rows ``tail_marks`` and ``tail_decode``)
+   * - F2
+     - The roles change 1.28 ns after ef and the ef pulse is 0.94 ns wide, so a window gated by c would open the L window in R and read every bit as out of range.
+     - Blocks the flag and the controller-delay row
+     - The L window is armed by S2 and opened by the ef that clears S2, from the slice's own latches, and closed by the next er.
+     - ``flag`` bench, whose roles come through kit buffers 8 ns after each falling edge, and the decode run with the controller 10 ns late (``decode_control_delay``, ``tail_marks``)
+   * - F3
+     - A flag decided against V1/2 at ss_cold, 11 MHz and cap high moves by e/(2·V1) of the period, 2.16% for 15 mV of untrimmed offset.
+     - Blocks the flag at ss_cold
+     - Each flag unit is charged by twice the branch current into one unit and compared against V1 on the main compare path, so the calibrated trim applies.
+     - ``flag`` bench at the three corners, whose threshold rows give the integration thresholds read from the unit voltages
+   * - F4
+     - A peak detector cannot meet both the droop and the step figures of amplitude tracking.
+     - Blocks the tracking rows
+     - Not built yet. Amplitude tracking is later work.
+     - Not covered yet
+   * - F5
+     - An out-of-range tail in every decode run, and two more decode runs, would take the CI past its time.
+     - Costs CI time
+     - The decode runs keep their 71 periods. The tail is added to the one run of ``decode_control_delay`` (81 periods), and the thresholds are judged on the quad's own flag bench (37 periods at 11 MHz).
+     - The CPU table of the README, which compares a decode point of bc23e17 and of the landing run side by side
+   * - F6
+     - The nominal untrimmed offset grows at the fast corner and at a low common mode (21.3 mV at ff, 1.98 V, 85 C with res and cap high).
+     - Costs trim range
+     - Not mended yet.
+     - Pending entry ``crossing_offset_ff_high_passives``
+   * - F7
+     - No offset row sees the drawn comparator.
+     - Untested case
+     - Not mended yet.
+     - Pending entry ``comparator_layout_offset``
+   * - F8
+     - The calibration codes at ff_hot move with the truncation tolerance.
+     - Untested case
+     - Not mended yet.
+     - Pending entry ``calibration_solver_tolerance``
+   * - F9
+     - The resolution search stopped at its lowest point, 0.3%, so the model's agreement compared two floors.
+     - Untested case
+     - The search's first round is 0.1, 0.2, 0.3 and 2.0%, with a run at 0.0% when 0.1% is clean and rounds inside any wider bracket, so each figure is the smallest clean point with a failing point 0.1% below it.
+     - ``resolution`` and ``model`` commands (rows ``resolution``, ``model_resolution``, goal ``model_agreement_pct``), figure ``boundary_fail_pct``, and the search's tests in tests/test_resolution.py

@@ -193,3 +193,15 @@ def test_command_line_writes_file(tmp_path):
     bits = stimulus.bit_sequence(4, 1)
     widths = [width for width, rising in stimulus.widths(points, 0.63) if rising]
     assert widths == pytest.approx([54e-9 if bit else 46e-9 for bit in bits], abs=1e-13)
+
+
+def test_tail_leaves_room_for_the_latency(tmp_path):
+    out = tmp_path / "decode_input.sp"
+    assert stimulus.main(["--tail", "--out", str(out)]) == 0
+    header = out.read_text().splitlines()[1]
+    entries = header.split(" bits ")[1].split(",")[0].split()
+    tail = stimulus.tail_sequence(stimulus.PATTERN_BITS)
+    assert len(entries) == stimulus.DEFAULT_LEAD + stimulus.PATTERN_BITS + len(tail) + stimulus.DEFAULT_TRAIL
+    # the strobe of the last tail bit comes three pulses after it, inside the run
+    assert stimulus.DEFAULT_TRAIL >= 3
+    assert stimulus.after_tail(stimulus.PATTERN_BITS, 2) == stimulus.prbs7(stimulus.PATTERN_BITS + 8)[-2:]

@@ -28,3 +28,7 @@ Every run gave a first valid bit at 3.2233 us and an analog power of 226.3 uW. A
 The two steps agree at every deviation run at both. The CI decks keep their 0.5 ns step.
 
 The present circuit decodes cleanly down to 0.3% on the nominal circuit at tt, where the first landing failed at 0.6%: the switched preamp and the threefold schmitt_edge took out most of its systematic threshold error (charge ratio 0.09%, Schmitt width error 0.06%, trimmed offset under 1 mV). The resolution command's fine round stopped four steps below its smallest clean coarse point, so it reported 0.6%, a bound set by the search and not the circuit's boundary, and no deviation with errors was found to compare the two steps at. Its lowest point is now 0.3% (the note "Whole-decoder run over its time limit"), which is again such a bound. A run with errors at 0.5 ns would take a deviation below 0.3%; none was run.
+
+## A 2 ns step limit
+
+The error flag adds a second comparator decision and a timer to every period, which roughly doubles the cost of each decode point. Before it was added, the decode deck of bc23e17 was run at tt and 10 MHz and at ff_hot and 9 MHz with the step limit at 2 ns beside the same deck at 0.5 ns. Both pairs decoded the same bits, ended calibration on the same trim codes (28, 27, 27, 27 at tt and 24, 22, 24, 22 at ff_hot), gave the same first valid bit, and agreed within 0.02 uW in analog power and 0.1 mV in the highest capacitor voltage. The 2 ns runs took 14% less CPU time. The time step is still cut at every edge by the truncation error, and between the edges the 0.5 ns limit had set about 200 points of each period. The decode and power decks now run at a 2 ns limit.

@@ -1,0 +1,39 @@
+# Error flag on the schematic
+
+The flag compares two extra capacitor units, each charged by twice the branch current over the pulse width W or the low time L, against V1 in R. Several first versions failed on the ratio, flag and decode benches before the present one.
+
+## Flag rails kicking the main integrators
+
+The first flag branch had no clamp on its rails, and their swing as the windows opened and closed moved the slice's 50% threshold by 2.3% in the ratio bench (limit 0.2%). Each rail now has a low-threshold PMOS clamp whose gate is vbpc, which keeps that swing small. The ratio bench gives 0.078% at tt, 0.136% at ss_cold and 0.080% at ff_hot with the flag branch, timer and units as load.
+
+## Preamp inputs parked off V1
+
+At the end of R the compare inputs float, shorted together, until the next C. Left on the flag unit after the flag compare, the pair settled near 0.1 V and took 0.4% of threshold from C1 and C2 at the next main compare. The short now also closes at the end of the flag compare (the timer's se), while C1 still holds its input, so both inputs leave R at V1.
+
+## Discharge after a short R
+
+The flag compare comes before the discharge in R, so a short R after a long pulse (36 ns for 80% followed by 20% at 11 MHz) no longer leaves time to empty C1 and C2. The discharge therefore runs on into P until the pulse that opens C1. The first form of that term, d̄·p, also discharged C1 during the low time at the end of P, which already lies inside the C1 window (C1 integrates from a rising edge to the next), and it moved the threshold by 35%. The term is now d̄·p·s̄1, since s1 is set by the rising edge that opens the window.
+
+## Slow preamp recovery
+
+After the main compare, the preamp outputs sat at the rails and recovered far too slowly to resolve a 30 mV flag input in the few nanoseconds that the timer leaves. The outputs are now shorted by an equaliser stack (gated by r and eq) until the compare inputs have settled.
+
+## Latch decisions and the truncation tolerance
+
+The compare latch regenerates in tens of picoseconds. On the flag bench at ngspice's default truncation tolerance of 7, the first flag decisions came out against inputs of 100 mV. At 3 they follow the input, so the flag bench runs at trtol 3. The decode decks run at 1, which ngspice chooses for a deck with XSPICE devices.
+
+## Two compares in one R
+
+The first cut compared both units in R, one after the other, on a nine-stage timer. The held main decision now picks the unit to compare, because a 1 has W over half the period, so only L can fall short of V1, and a 0 the reverse. The other flag is set. One compare needs a five-stage timer, whose last phase ends 29 ns after ef rises at tt.
+
+## Low-time window glitch at ff_hot
+
+On the flag bench at ff_hot one 80% pulse raised no fl, and the high threshold read from the unit voltages spread from 68.3 to 79.7%. Several L units held 0.08 to 0.16 V before their window opened. The charge arrived in one step as s2 was set at the sampled pulse's rising edge. lwin was the nor of armb and s2, and armb falls as s2 rises, so for a moment both inputs read low and lwin pulsed, which emptied the idle L rail into the unit. lwin is now the and of arm and s2b, which falls before s2 rises, so the window cannot open while S begins. The schematic flag bench at ff_hot then gave no wrong flag in 64, with thresholds of 24.31 to 25.43% and 73.87 to 75.82%.
+
+## Flag bench step
+
+The flag bench was run once at tt with a 2 ns step limit beside its 0.5 ns. It gave 8 wrong flags of 64, and in 7 windows the post found no rising edge of the fire phase in the saved points, where the 0.5 ns run gave none wrong. The CPU time was about the same (504 s), so the flag bench keeps 0.5 ns.
+
+## Boundary shift in the quad bench
+
+With the flag in the quad, the quad bench on the schematic at tt gives a 50% boundary shift of 0.22% at 9 MHz and 0.25% at 11 MHz (quad_boundary_shift, limit 0.2%), where the quad without the flag gave 0.012 to 0.108% extracted. The ratio bench, whose slice also carries the flag branch, timer and units, gives 0.078% at 10 MHz. The cause has not been found. The flag is therefore not in the quad that the decoder and its layout use, and error_flag stays in signoff/pending.
