@@ -11,13 +11,10 @@ tables: build/tables/delay.csv
 build/tables/delay.csv: sizing/gmid.py
 	$(PYTHON) sizing/gmid.py --out build/tables
 
-stimulus: build/stim/decode_input.sp build/stim/flag_input.sp
+stimulus: build/stim/decode_input.sp
 
 build/stim/decode_input.sp: discrim/stimulus.py
-	$(PYTHON) -m discrim.stimulus --tail --out $@
-
-build/stim/flag_input.sp: discrim/flagstim.py discrim/stimulus.py
-	$(PYTHON) -m discrim.flagstim --out $@
+	$(PYTHON) -m discrim.stimulus --out $@
 
 rtl: build/rtl/controller_cosim.vvp build/rtl/controller_cells.sp
 

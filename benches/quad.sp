@@ -45,7 +45,7 @@ xinput din d db er ef vdd 0 schmitt_edge
 xquad vbp vbpc vbpt p0 p1 p2 p3 s0 s1 s2 s3
 + c0 c1 c2 c3 r0 r1 r2 r3 cal d er ef
 + trimp0 trimn0 trimp1 trimn1 trimp2 trimn2 trimp3 trimn3
-+ cmp0 cmp1 cmp2 cmp3 fw0 fw1 fw2 fw3 fl0 fl1 fl2 fl3 vdd 0 quad
++ cmp0 cmp1 cmp2 cmp3 vdd 0 quad
 
 * trim dacs at code 32, which sends one unit more to trimp than to trimn
 * no code balances them exactly, since the 63 units cannot split evenly

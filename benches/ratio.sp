@@ -6,14 +6,7 @@ vdd vdd 0 {vdd}
 ib vdd ibias 5u
 xbias ibias vbp vbpc vbpt vbn vdd 0 bias
 xbranch vbp vbpc ib vdd branch
-xcapsw ib c1 c2 wunit lunit c1out c2out p s c r cal d er ef rw rl phase compare equalize done q qb vdd 0 capsw
-
-* the flag current and r timer load the windows and the c2 input as in the quad
-xflagbranch vbp vbpc d rw rl vdd 0 flagbranch
-xtimer ef vbpt phase compare fire outputs equalize done vdd 0 flagtimer
-* the held decision that picks the flag unit, a 0 here
-vq q 0 0
-vqb qb 0 {vdd}
+xcapsw ib c1 c2 c1out c2out p s c r cal er ef vdd 0 capsw
 
 * the preamp is the integrators' real load, switched onto them in c
 xpreamp c2out c1out outp outn vbpt trimp trimn vdd 0 preamp
@@ -24,7 +17,6 @@ xdac 0 0 0 0 0 vdd trimp trimn vbn vdd 0 trimdac
 * two rounds of r p s c, because the preamp inputs park at the level of the last compare
 ver era 0 pulse(0 {vdd} {per/2} 100p 100p 1n {per})
 vef efa 0 pulse(0 {vdd} {per/2+duty*per} 100p 100p 1n {per})
-vd da 0 pulse(0 {vdd} {per/2} 100p 100p {duty*per} {per})
 vr ra 0 pwl(0 {vdd} {per+2n} {vdd} {per+2.1n} 0 {4*per+2n} 0 {4*per+2.1n} {vdd}
 + {5*per+2n} {vdd} {5*per+2.1n} 0)
 vp pa 0 pwl(0 0 {per+2n} 0 {per+2.1n} {vdd} {2*per+2n} {vdd} {2*per+2.1n} 0
@@ -36,7 +28,6 @@ vc ca 0 pwl(0 0 {3*per+2n} 0 {3*per+2.1n} {vdd} {4*per+2n} {vdd} {4*per+2.1n} 0
 vcal cala 0 0
 xber era 0 0 vdd vdd er sky130_fd_sc_hd__buf_2
 xbef efa 0 0 vdd vdd ef sky130_fd_sc_hd__buf_2
-xbd da 0 0 vdd vdd d sky130_fd_sc_hd__buf_2
 xbr ra 0 0 vdd vdd r sky130_fd_sc_hd__buf_2
 xbp pa 0 0 vdd vdd p sky130_fd_sc_hd__buf_2
 xbs sa 0 0 vdd vdd s sky130_fd_sc_hd__buf_2

@@ -1,4 +1,4 @@
-.subckt capsw ib c1 c2 wunit lunit c1out c2out p s c r cal d er ef rw rl sa sc se done q qb vdd vss
+.subckt capsw ib c1 c2 c1out c2out p s c r cal er ef vdd vss
 
 * integrating capacitors, c1 two units and c2 one
 * 15.4 um squares near 0.48 pF put v1 at 0.43 V at 10 MHz
@@ -34,13 +34,8 @@ xsw2 ib s2 c2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.4
 xsw0 ib s0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * resets: 1 pF to under 0.1 mV in the reset period needs under 10 kOhm
-* they wait for the flag compares and for the compare switches to open, since c falls as r rises
-* and the preamp inputs would follow the discharge
-* the discharge runs on in p until the pulse that opens c1, so a short r after a long pulse
-* still leaves c1 at 0 V; d rises well ahead of the er that closes s1, and s1b keeps the
-* low time at the end of p, inside the c1 window, out of it
-xearly d p s1b vss vss vdd vdd early sky130_fd_sc_hd__and3b_1
-xclear r ready done early vss vss vdd vdd clear sky130_fd_sc_hd__a31o_1
+* they wait for the compare switches to open, since c falls as r rises and the preamp inputs would follow the discharge
+xclear r park vss vss vdd vdd clear sky130_fd_sc_hd__and2_1
 xrst1 c1 clear vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xrst2 c2 clear vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
@@ -52,18 +47,11 @@ xcaldummy c1 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122
 * the pair takes equal gate charge on both sides, which c2 would feel twice as much as c1
 * outside c the inputs are shorted and float at about the last compare level, so the pair rests balanced
 * park, the nor of c and its buffered copy, opens the short before the switches close and closes it after they open
-* c1 also joins its input through the flag compares in r, c2 only in c
-xraw r sa c vss vss vdd vdd raw sky130_fd_sc_hd__a21o_1
-xconnect raw vss vss vdd vdd connect sky130_fd_sc_hd__buf_1
-xready raw connect vss vss vdd vdd ready sky130_fd_sc_hd__nor2_1
-* the short also closes at the end of the flag compares with c1 still on its input, so both inputs
-* leave r at v1; parked from the flag compare's imbalance, the floating pair settled near 0.1 V
-* and took 0.4% of threshold from c1 and c2 at the next compare
-xpark r se ready vss vss vdd vdd park sky130_fd_sc_hd__a21o_1
-xconnect2 connect c vss vss vdd vdd connect2 sky130_fd_sc_hd__and2_1
+xconnect c vss vss vdd vdd connect sky130_fd_sc_hd__buf_1
+xpark c connect vss vss vdd vdd park sky130_fd_sc_hd__nor2_1
 xswc1a c1 connect c1out vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xswc1b c1 connect c1out vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xswc2 c2 connect2 c2out vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xswc2 c2 connect c2out vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * the short, two units on the c1 side and one on the c2 side of a middle node
 * a single device would leave equal charge on both inputs as it opens, which c2 feels twice as much
@@ -78,35 +66,4 @@ xrep1 c2 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.
 xrep2 c2 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xrep3 c2 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xrepn c2 vss vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-
-* flag units, the same squares as c1 and c2
-* twice the branch current into one unit gives 4 v1 w/t, so each flag sits at v1, the calibrated common mode
-xcw wunit vss sky130_fd_pr__cap_mim_m3_1 w=15.4 l=15.4
-xcl lunit vss sky130_fd_pr__cap_mim_m3_1 w=15.4 l=15.4
-
-* pulse window: w takes rw while s2 is set
-xrailw rw s2 wunit vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* low-time window: armed once s2 is set, opened as the ef that ends s2 opens it, closed by the next er
-* lwin takes s2b, not s2: armb falls as s2 rises, and a gate reading s2 could see both low for a
-* moment, a glitch that at ff_hot dumped the idle rail's charge into lunit as s2 was set (0.16 V)
-xarm er armb vss vss vdd vdd arm sky130_fd_sc_hd__nor2_1
-xarmb s2 arm vss vss vdd vdd armb sky130_fd_sc_hd__nor2_1
-xlwin arm s2b vss vss vdd vdd lwin sky130_fd_sc_hd__and2_1
-xraill rl lwin lunit vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* flag compare in r: one of the two units onto the c2 input while c1 holds the other
-* the held decision picks it, because a 1 has a width over half the period and a 0 a low time
-* over half, so only the other unit can fall short of v1
-* the shared phase line sits on the unit side, so a slice's c2 input meets only its own units
-xcmpw1 wunit sc wmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xcmpw2 wmid qb wsel vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xcmpw3 wsel r c2out vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xcmpl1 lunit sc lmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xcmpl2 lmid q lsel vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xcmpl3 lsel r c2out vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* flag resets with c1 and c2
-xrstw wunit clear vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xrstl lunit clear vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends

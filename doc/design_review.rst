@@ -115,18 +115,18 @@ The plan was reviewed once before design by hand calculation, and a second time 
    * - F1
      - At ss_cold and 11 MHz, a bit at 50% followed by a 10% pulse leaves 9.1 ns between the main decision and the next ef for three latch decisions and two preamp recoveries, and a single hold latch would keep the last flag as data.
      - Blocks the flag and data
-     - Both flag decisions come in R, before the discharge, on a five-stage transistor-level timer started by ef. Only the unit that the held decision picks is compared (L after a 1, W after a 0), and the other flag is set. Each flag has its own latch and output, written through feet gated by r and the timer's compare phase, so the hold latch is never written in R.
-     - ``flag`` bench of the quad (row ``flag_wrong`` at the three corners, ``flag_main_decisions``), and the decode run with an out-of-range tail (rows ``tail_marks`` and ``tail_decode``)
+     - Planned: both flag decisions in R, before the discharge, on a transistor-level timer started by ef, each kept in a flag latch of its own. The controller reads the flags and drives err. A first cut on the schematic is described in the note "Error flag on the schematic" and is not in the quad.
+     - Not covered yet. The controller testbench and the logic bench check err against the flags. Pending entry ``error_flag``
    * - F2
      - The roles change 1.28 ns after ef and the ef pulse is 0.94 ns wide, so a window gated by c would open the L window in R and read every bit as out of range.
      - Blocks the flag and the controller-delay row
-     - The L window is armed by S2 and opened by the ef that clears S2, from the slice's own latches, and closed by the next er.
-     - ``flag`` bench, whose roles come through kit buffers 8 ns after each falling edge, and the decode run with the controller 10 ns late (``decode_control_delay``, ``tail_marks``)
+     - Planned: the L window armed by S2, opened by the ef that clears S2 and closed by the next er, from the slice's own latches.
+     - Not covered yet. Pending entry ``error_flag``
    * - F3
      - A flag decided against V1/2 at ss_cold, 11 MHz and cap high moves by e/(2·V1) of the period, 2.16% for 15 mV of untrimmed offset.
      - Blocks the flag at ss_cold
-     - Each flag unit is charged by twice the branch current into one unit and compared against V1 on the main compare path, so the calibrated trim applies.
-     - ``flag`` bench at the three corners, whose threshold rows give the integration thresholds read from the unit voltages
+     - Planned: each flag unit charged by twice the branch current into one unit and compared against V1 on the main compare path, so the calibrated trim applies.
+     - Not covered yet. Pending entry ``error_flag``
    * - F4
      - A peak detector cannot meet both the droop and the step figures of amplitude tracking.
      - Blocks the tracking rows
@@ -135,7 +135,7 @@ The plan was reviewed once before design by hand calculation, and a second time 
    * - F5
      - An out-of-range tail in every decode run, and two more decode runs, would take the CI past its time.
      - Costs CI time
-     - The decode runs keep their 71 periods. The tail is added to the one run of ``decode_control_delay`` (81 periods), and the thresholds are judged on the quad's own flag bench (37 periods at 11 MHz).
+     - The decode runs keep their 71 periods, and the decode and power decks now limit the step at 2 ns in place of 0.5 ns. The flag's out-of-range tail is planned for the one run of ``decode_control_delay`` and its thresholds for a short bench of the quad alone.
      - The CPU table of the README, which compares a decode point of bc23e17 and of the landing run side by side
    * - F6
      - The nominal untrimmed offset grows at the fast corner and at a low common mode (21.3 mV at ff, 1.98 V, 85 C with res and cap high).

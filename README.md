@@ -7,13 +7,12 @@ Each bit is decided by double integration. A cascoded PMOS branch charges C1 ove
 ```
            +--------------+  d, er, ef       +------------------ quad -------------------+
  din ------| schmitt_edge |------------------>| slice 0..3                                |
- (0.7 VDD, +--------------+                   |  branch -> capsw (C1, C2, flag units)     |
-  5 ns)           | ef (clock)                |  preamp (trim current) -> strongarm       |
-                  v                           |     -> cmp, fw, fl                        |
- rst_n -->+--------------+                    |  flag branch and R timer, shared          |
-          |  controller  | roles p s c r [3:0]+--------------------------------------------+
-          | (SystemVer.) |--------------------->^ cal, trimp, trimn x4        | cmp, fw, fl [3:0]
-          |              |<-------------------------------------------------+
+ (0.7 VDD, +--------------+                   |  branch -> capsw (C1, C2, switches, cal)  |
+  5 ns)           | ef (clock)                |  preamp (trim current) -> strongarm -> cmp |
+                  v                           +--------------------------------------------+
+ rst_n -->+--------------+ roles p s c r [3:0], cal      ^ trimp, trimn x4      | cmp[3:0]
+          |  controller  |------------------------------>|                      |
+          | (SystemVer.) |<--------------------------------------------------------+
           |              |--- trim[3:0][5:0] --> trimdac x4
           +--------------+--> data, valid, err;  strobe = d and valid
  ibias --> bias --> vbp, vbpc (branches), vbpt (preamp tails), vbn (DACs)

@@ -10,8 +10,6 @@ The Schmitt input (schmitt_edge) squares the input against a reference at the mi
 
 After reset the controller joins C1 and C2 in every slice, so each comparator sees its own inputs shorted at the common mode of normal operation. A successive-approximation search then sets each slice's trim code from the MSB, one bit a slice every four periods. Once the search is done, cal opens, the slice that was in P at that edge is held in R for one period, and valid rises with the decision of the first slice that entered P with cal open. From then on data changes once a period, and strobe (d gated by valid) rises with the input's rising edge, at least 30 ns after data has changed.
 
-Each slice also checks that the pulse it sampled lies between 25% and 75% of the period. Two more capacitor units, the same squares as those of C1 and C2, are charged by twice the slice's branch current from a branch that the four slices share: one over the pulse (W) and one over the low time that follows it (L), in windows that the slice's own latches form from er and ef. A unit reaches V1 when its time is a quarter of the period. In R, before the discharge, a timer started by ef switches one unit onto the comparator against C1 and fires the latch once: the L unit after a 1 and the W unit after a 0, because only that unit can fall short of V1. Each flag is kept in a latch of its own (fw and fl), so the held main decision is not touched. The controller reads both flags of a slice at the ef that ends its R period and raises err with data, so strobe marks both. data still carries the main decision of a flagged bit, and err is 0 during calibration and the hand-over.
-
 ## Pins
 
 | pin | direction | function |
@@ -22,7 +20,7 @@ Each slice also checks that the pulse it sampled lies between 25% and 75% of the
 | data | output | decoded bit, valid while valid is high, changes once a period |
 | strobe | output | rises when data may be read (d and valid) |
 | valid | output | high from the first decoded bit after calibration until the next reset |
-| err | output | 1 while data carries a bit whose pulse lies outside 25% to 75% of its period, aligned with data |
+| err | output | out-of-range flag, aligned with data; 0 in this version, because the quad has no flag latches yet and the controller's flag inputs are tied in range |
 | vdd | supply | 1.62 to 1.98 V |
 | vss | supply | ground |
 
