@@ -12,6 +12,8 @@ WAVE_NAMES = ("src", "rst_n", "strobe", "data", "valid", "err")
 SUPPLY_NAMES = ("i(vdd)",)
 POWER_PERIODS = 12
 PARTIAL_MINIMUM = 8
+# the decks stop exactly where the last bit's strobe slot ends, so a float tie must not void a run
+SLOT_END_TOLERANCE = 1e-6
 CAPACITOR_NAMES = tuple(f"xquad.xslice{slice_index}.{node}" for slice_index in range(4) for node in ("c1", "c2"))
 INPUT_LEVEL = 0.35
 
@@ -134,7 +136,7 @@ def bit_errors(waves, vdd, per, first_pulse, bits, before=(), partial=False):
             raise MeasureError(f"the run reaches too few bits to check (last pulse {last})")
     elif len(rises) <= last + LATENCY:
         raise MeasureError(f"input has {len(rises)} rising edges, the pattern needs {last + LATENCY + 1}")
-    if waves["time"][-1] < rises[last + LATENCY] + per / 2:
+    if waves["time"][-1] < rises[last + LATENCY] + per / 2 - SLOT_END_TOLERANCE * per:
         raise MeasureError("waveform ends before the last bit's strobe slot")
 
     start = first_pulse

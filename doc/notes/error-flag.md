@@ -36,4 +36,4 @@ The flag bench was run once at tt with a 2 ns step limit beside its 0.5 ns. It g
 
 ## Boundary shift in the quad bench
 
-With the flag in the quad, the quad bench on the schematic at tt gives a 50% boundary shift of 0.22% at 9 MHz and 0.25% at 11 MHz (quad_boundary_shift, limit 0.2%), where the quad without the flag gave 0.012 to 0.108% extracted. The ratio bench, whose slice also carries the flag branch, timer and units, gives 0.078% at 10 MHz. The cause has not been found. The flag is therefore not in the quad that the decoder and its layout use, and error_flag stays in signoff/pending. The cut described here is commit 1abf3e9, and a layout of its first version is on the branch layout. A whole decode at tt and 10 MHz on its schematic decoded every bit with no err, in 38 minutes of wall time, where bc23e17's extracted quad took 18 minutes on the same machine at the same load.
+With the flag in the quad, the quad bench on the schematic at tt gives a 50% boundary shift of 0.22% at 9 MHz and 0.25% at 11 MHz (quad_boundary_shift, limit 0.2%), where the quad without the flag gave 0.012 to 0.108% extracted. The ratio bench, whose slice also carries the flag branch, timer and units, gives 0.078% at 10 MHz. The cause has not been found. The flag is therefore not in the quad that the decoder and its layout use, and error_flag stays in signoff/pending. The cut described here is commit 1abf3e9, and a layout of its first version is on the branch layout. A whole decode at tt and 10 MHz on its schematic decoded every bit with no err, in 38 minutes of wall time, where bc23e17's extracted quad took 18 minutes on the same machine the same morning, both beside other runs.
