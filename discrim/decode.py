@@ -12,8 +12,9 @@ WAVE_NAMES = ("src", "rst_n", "strobe", "data", "valid", "err")
 SUPPLY_NAMES = ("i(vdd)",)
 POWER_PERIODS = 12
 PARTIAL_MINIMUM = 8
-# the decks stop exactly where the last bit's strobe slot ends, so a float tie must not void a run
-SLOT_END_TOLERANCE = 1e-6
+# wrdata and echo write six digits, so a run that stops exactly at a slot's end can read
+# up to about 4e-4 of a period short after 80 periods
+SLOT_END_TOLERANCE = 1e-3
 CAPACITOR_NAMES = tuple(f"xquad.xslice{slice_index}.{node}" for slice_index in range(4) for node in ("c1", "c2"))
 INPUT_LEVEL = 0.35
 
@@ -118,6 +119,11 @@ def value_at(time, values, instant):
     return values[low] + share * (values[high] - values[low])
 
 
+def reaches_slot_end(waves, rise, per):
+    """Whether the run goes on to the end of the strobe slot of the pulse that rises at rise."""
+    return waves["time"][-1] >= rise + per / 2 - SLOT_END_TOLERANCE * per
+
+
 def bit_errors(waves, vdd, per, first_pulse, bits, before=(), partial=False):
     """Errors over the pattern: wrong, missing and extra strobed bits.
 
@@ -130,13 +136,13 @@ def bit_errors(waves, vdd, per, first_pulse, bits, before=(), partial=False):
     strobes = crossings(waves["time"], waves["strobe"], vdd / 2)
     last = first_pulse + len(bits) - 1
     if partial:
-        reached = [index for index, rise in enumerate(rises) if rise + per / 2 <= waves["time"][-1]]
+        reached = [index for index, rise in enumerate(rises) if reaches_slot_end(waves, rise, per)]
         last = min(last, (reached[-1] if reached else 0) - LATENCY)
         if last < first_pulse - len(before) + PARTIAL_MINIMUM:
             raise MeasureError(f"the run reaches too few bits to check (last pulse {last})")
     elif len(rises) <= last + LATENCY:
         raise MeasureError(f"input has {len(rises)} rising edges, the pattern needs {last + LATENCY + 1}")
-    if waves["time"][-1] < rises[last + LATENCY] + per / 2 - SLOT_END_TOLERANCE * per:
+    if not reaches_slot_end(waves, rises[last + LATENCY], per):
         raise MeasureError("waveform ends before the last bit's strobe slot")
 
     start = first_pulse
@@ -196,7 +202,7 @@ def tail_errors(waves, params):
     first = stimulus.DEFAULT_LEAD + stimulus.PATTERN_BITS
     rises = crossings(waves["time"], waves["src"], INPUT_LEVEL * params["vdd"])
     last = first + len(tail) - 1
-    if len(rises) <= last + LATENCY or waves["time"][-1] < rises[last + LATENCY] + params["per"] / 2:
+    if len(rises) <= last + LATENCY or not reaches_slot_end(waves, rises[last + LATENCY], params["per"]):
         return None
     bits = [int(entry > 0.5) if isinstance(entry, stimulus.Width) else entry for entry in tail]
     result = bit_errors(waves, params["vdd"], params["per"], first, bits)

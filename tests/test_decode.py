@@ -139,6 +139,34 @@ def test_truncated_waveform_fails():
         decode.bit_errors(make_waves(stop_pulses=FIRST + 20), VDD, PER, FIRST, BITS)
 
 
+def six_digits(waves):
+    """The waveform as wrdata writes it, with times and values to six significant digits."""
+    return {name: [float(f"{value:.5e}") for value in values] for name, values in waves.items()}
+
+
+@pytest.mark.parametrize("period", [PER, 1 / 15e6, 1 / 9e6])
+def test_run_that_stops_at_the_last_slot_end_is_whole(period):
+    stop = FIRST + len(BITS) + decode.LATENCY
+    waves = make_waves(stop_pulses=stop)
+    scaled = dict(waves, time=[instant * period / PER for instant in waves["time"]])
+    written = six_digits(scaled)
+    written["time"][-1] = float(f"{stop * period * (1 - 5e-6):.5e}")
+    per = float(f"{period:.5e}")
+    assert decode.bit_errors(written, VDD, per, FIRST, BITS)["errors"] == 0
+    partial = decode.bit_errors(written, VDD, per, FIRST, BITS, partial=True)
+    assert partial["checked"] == BITS
+
+
+def test_run_short_of_the_last_slot_end_fails():
+    waves = make_waves(stop_pulses=FIRST + len(BITS) + decode.LATENCY)
+    cut = len(waves["time"]) - 1 - int(0.01 * PER / 0.5e-9)
+    short = {name: values[:cut + 1] for name, values in waves.items()}
+    with pytest.raises(MeasureError, match="before the last bit"):
+        decode.bit_errors(short, VDD, PER, FIRST, BITS)
+    partial = decode.bit_errors(short, VDD, PER, FIRST, BITS, partial=True)
+    assert partial["checked"] == BITS[:-1]
+
+
 def test_first_bit_delay_known_answer():
     waves = make_waves(release=330e-9)
     first_strobe = (FIRST + decode.LATENCY - 1 + 0.5) * PER
