@@ -6,7 +6,7 @@ vdd vdd 0 {vdd}
 ib vdd ibias 5u
 xbias ibias vbp vbpc vbpt vbn vdd 0 bias
 xbranch vbp vbpc ib vdd branch
-xcapsw ib c1 c2 wunit lunit c1out c2out p s c r cal d er ef rw rl phase compare equalize done q qb vdd 0 capsw
+xcapsw ib c1 c2 wunit lunit c1out c2out p s c r cal d er ef rw rl phase compare equalize done held q qb vdd 0 capsw
 
 * the flag current and r timer load the windows and the c2 input as in the quad
 xflagbranch vbp vbpc d rw rl vdd 0 flagbranch

@@ -1,4 +1,4 @@
-.subckt capsw ib c1 c2 wunit lunit c1out c2out p s c r cal d er ef rw rl sa sc se done q qb vdd vss
+.subckt capsw ib c1 c2 wunit lunit c1out c2out p s c r cal d er ef rw rl sa sc se done held q qb vdd vss
 
 * integrating capacitors, c1 two units and c2 one
 * 15.4 um squares near 0.48 pF put v1 at 0.43 V at 10 MHz
@@ -48,12 +48,20 @@ xrst2 c2 clear vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 p
 xcal c1 cal c2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xcaldummy c1 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
+* held is r until done first rises in it, so each r makes one flag compare
+* an r that outlasts the next ef would otherwise join the discharged c1 to the preamp inputs for a
+* second compare and leave them parked near 0 V, which moved the next threshold by 0.13% of the period
+xrinv r vss vss vdd vdd rb sky130_fd_sc_hd__inv_1
+xspentb r done spent vss vss vdd vdd spentb sky130_fd_sc_hd__a21oi_1
+xspent spentb rb vss vss vdd vdd spent sky130_fd_sc_hd__nor2_1
+xheld rb spent vss vss vdd vdd held sky130_fd_sc_hd__nor2_1
+
 * compare switches, on only in c
 * the pair takes equal gate charge on both sides, which c2 would feel twice as much as c1
 * outside c the inputs are shorted and float at about the last compare level, so the pair rests balanced
 * park, the nor of c and its buffered copy, opens the short before the switches close and closes it after they open
-* c1 also joins its input through the flag compares in r, c2 only in c
-xraw r sa c vss vss vdd vdd raw sky130_fd_sc_hd__a21o_1
+* c1 also joins its input through the flag compare in r, c2 only in c
+xraw held sa c vss vss vdd vdd raw sky130_fd_sc_hd__a21o_1
 xconnect raw vss vss vdd vdd connect sky130_fd_sc_hd__buf_1
 xready raw connect vss vss vdd vdd ready sky130_fd_sc_hd__nor2_1
 * the short also closes at the end of the flag compares with c1 still on its input, so both inputs
@@ -101,10 +109,10 @@ xraill rl lwin lunit vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122
 * the shared phase line sits on the unit side, so a slice's c2 input meets only its own units
 xcmpw1 wunit sc wmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xcmpw2 wmid qb wsel vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xcmpw3 wsel r c2out vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcmpw3 wsel held c2out vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xcmpl1 lunit sc lmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xcmpl2 lmid q lsel vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xcmpl3 lsel r c2out vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcmpl3 lsel held c2out vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * flag resets with c1 and c2
 xrstw wunit clear vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42

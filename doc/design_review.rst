@@ -115,7 +115,7 @@ The plan was reviewed once before design by hand calculation, and a second time 
    * - F1
      - At ss_cold and 11 MHz, a bit at 50% followed by a 10% pulse leaves 9.1 ns between the main decision and the next ef for three latch decisions and two preamp recoveries, and a single hold latch would keep the last flag as data.
      - Blocks the flag and data
-     - Both flag decisions come in R, before the discharge, on a five-stage transistor-level timer started by ef. Only the unit that the held decision picks is compared (L after a 1, W after a 0), and the other flag is set. Each flag has its own latch and output, written through feet gated by r and the timer's compare phase, so the hold latch is never written in R.
+     - Both flag decisions come in R, before the discharge, on a five-stage transistor-level timer started by ef. Only the unit that the held decision picks is compared (L after a 1, W after a 0), and the other flag is set. Each flag has its own latch and output, written through feet gated by the timer's compare phase and by held, which is r until the first flag compare of that R ends, so the hold latch is never written in R and a later ef in the same R starts no second compare.
      - ``flag`` bench of the quad (row ``flag_wrong`` at the three corners, ``flag_main_decisions``), and the decode run with an out-of-range tail (rows ``tail_marks`` and ``tail_decode``)
    * - F2
      - The roles change 1.28 ns after ef and the ef pulse is 0.94 ns wide, so a window gated by c would open the L window in R and read every bit as out of range.
