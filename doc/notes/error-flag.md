@@ -40,4 +40,4 @@ With the flag in the quad, the quad bench on the schematic at tt gave a 50% boun
 
 The bench changes roles 0.12 of a period after the falling edge of a 50% pulse, while the controller changes them just after ef. The ef of a 46% pulse therefore comes about a tenth of a period before the slice in R leaves it, and the timer started a second flag compare in that R, after the discharge. It joined the empty C1 to the preamp inputs, and R ended before se, so the inputs were parked near 30 mV instead of at V1. At the next C the compare switches shared charge with them and took 3.3 mV from C1 and 4.6 mV from C2 at 9 MHz, because c2out carries more capacitance for the size of its capacitor than c1out does. A copy of the 9 MHz deck with every role moved to 8 ns after its falling edge, as in the flag bench, gave 0.077% with the flag unchanged.
 
-Each slice now makes one flag compare in each R. A latch in capsw is set as done first rises in R and cleared when R ends, and its output held, which is r until then, takes the place of r in raw, in the unit switches to c2out, in the latch clock and in the feet of the flag latches. With it the quad bench on the schematic at tt gives 0.074% at 9 MHz and 0.108% at 11 MHz, and the ratio bench at tt 0.056% (0.079% before). The flag bench gives no wrong flag and no main error at tt, ss_cold and ff_hot, with width thresholds of 24.70 to 25.57% and low-time thresholds of 73.81 to 74.96% over the three corners. The quad bench was run at tt only. The flag is still not in the quad that the decoder and its layout use, and error_flag stays in signoff/pending.
+Each slice now makes one flag compare in each R. A latch in capsw is set as done first rises in R and cleared when R ends, and its output held, which is r until then, takes the place of r in raw, in the unit switches to c2out, in the latch clock and in the feet of the flag latches. With it the quad bench on the schematic at tt gives 0.074% at 9 MHz and 0.108% at 11 MHz, and the ratio bench at tt 0.056% (0.079% before). The flag bench gives no wrong flag and no main error at tt, ss_cold and ff_hot, with width thresholds of 24.70 to 25.57% and low-time thresholds of 73.81 to 74.96% over the three corners. At ss_cold the quad bench gives 0.122% at 9 MHz and 0.126% at 11 MHz, and at ff_hot 0.099% and 0.126%, with no bit error. The quad without the flag has not been run on the schematic at those two corners. The flag is still not in the quad that the decoder and its layout use, and error_flag stays in signoff/pending.
