@@ -1,7 +1,8 @@
 power: whole decoder with the controller as kit cells, after calibration
 .param freq=10e6
 .param alpha=4
-.param step=2n
+* at a 2 ns limit the kit-cell flip-flops flipped without a clock edge in one long step
+.param step=0.5n
 * calibration, then the 12-period power window from the first valid bit
 .param periods=50
 .param ctrl_delay=0

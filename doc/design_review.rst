@@ -135,7 +135,7 @@ The plan was reviewed once before design by hand calculation, and a second time 
    * - F5
      - An out-of-range tail in every decode run, and two more decode runs, would take the CI past its time.
      - Costs CI time
-     - The decode runs keep their 71 periods, and the decode and power decks now limit the step at 2 ns in place of 0.5 ns. The flag's out-of-range tail is planned for the one run of ``decode_control_delay`` and its thresholds for a short bench of the quad alone.
+     - The decode runs keep their 71 periods, and the decode deck now limits the step at 2 ns in place of 0.5 ns. The power deck stays at 0.5 ns, because its kit-cell flip-flops flipped without a clock edge in one long step at 2 ns. The flag's out-of-range tail is planned for the one run of ``decode_control_delay`` and its thresholds for a short bench of the quad alone.
      - The CPU table of the README, which compares a decode point of bc23e17 and of the landing run side by side
    * - F6
      - The nominal untrimmed offset grows at the fast corner and at a low common mode (21.3 mV at ff, 1.98 V, 85 C with res and cap high).

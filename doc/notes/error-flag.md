@@ -36,4 +36,12 @@ The flag bench was run once at tt with a 2 ns step limit beside its 0.5 ns. It g
 
 ## Boundary shift in the quad bench
 
-With the flag in the quad, the quad bench on the schematic at tt gives a 50% boundary shift of 0.22% at 9 MHz and 0.25% at 11 MHz (quad_boundary_shift, limit 0.2%), where the quad without the flag gave 0.012 to 0.108% extracted. The ratio bench, whose slice also carries the flag branch, timer and units, gives 0.078% at 10 MHz. The cause has not been found. The flag is therefore not in the quad that the decoder and its layout use, and error_flag stays in signoff/pending. The cut described here is commit 1abf3e9, and a layout of its first version is on the branch layout. A whole decode at tt and 10 MHz on its schematic decoded every bit with no err, in 38 minutes of wall time, where bc23e17's extracted quad took 18 minutes on the same machine the same morning, both beside other runs.
+With the flag in the quad (commit 1abf3e9), the quad bench on the schematic at tt gave a 50% boundary shift of 0.221% at 9 MHz and 0.258% at 11 MHz (quad_boundary_shift, limit 0.2%). The same bench on the schematic quad without the flag (bc23e17) gives 0.088% and 0.098%, so the flag caused the rise and the view did not. Every run was `signoff sim signoff/quad.toml quad --corner tt --schematic --samples 0`.
+
+The bench changes roles 0.12 of a period after the falling edge of a 50% pulse, while the controller changes them just after ef. The ef of a 46% pulse therefore comes about a tenth of a period before the slice in R leaves it, and the timer started a second flag compare in that R, after the discharge. It joined the empty C1 to the preamp inputs, and R ended before se, so the inputs were parked near 30 mV instead of at V1. At the next C the compare switches shared charge with them and took 3.3 mV from C1 and 4.6 mV from C2 at 9 MHz, because c2out carries more capacitance for the size of its capacitor than c1out does. A copy of the 9 MHz deck with every role moved to 8 ns after its falling edge, as in the flag bench, gave 0.077% with the flag unchanged.
+
+Each slice now makes one flag compare in each R (commit 9546028 on the schematic cut). A latch in capsw is set as done first rises in R and cleared when R ends, and its output held, which is r until then, takes the place of r in raw, in the unit switches to c2out, in the latch clock and in the feet of the flag latches. With it the quad bench on the schematic gives 0.074% at 9 MHz and 0.108% at 11 MHz at tt, 0.122% and 0.126% at ss_cold and 0.099% and 0.126% at ff_hot, with no bit error, and the ratio bench at tt 0.056% (0.079% before). The flag bench gives no wrong flag and no main error at tt, ss_cold and ff_hot, with width thresholds of 24.70 to 25.57% and low-time thresholds of 73.81 to 74.96% over the three corners. The quad without the flag has not been run on the schematic at ss_cold or ff_hot.
+
+## What keeps the flag out of the quad
+
+The flag is not yet in the quad that the decoder and its layout use, so error_flag stays in signoff/pending. Its layout has not been drawn. A first layout of the flag's first version was started and did not land. A whole decode at tt and 10 MHz on the schematic of commit 1abf3e9 decoded every bit with no err, in 38 minutes of wall time, where bc23e17's extracted quad took 18 minutes on the same machine the same morning, both beside other runs. Only wall time was compared, so the flag's share of the CPU time is not measured, but it is likely near half of each decode point. The CI's CPU time must not grow, so the decode runs need to become cheaper before the flag goes in.

@@ -31,4 +31,11 @@ The present circuit decodes cleanly down to 0.3% on the nominal circuit at tt, w
 
 ## A 2 ns step limit
 
-The error flag adds a second comparator decision and a timer to every period, which roughly doubles the cost of each decode point. Before it was added, the decode deck of bc23e17 was run at tt and 10 MHz and at ff_hot and 9 MHz with the step limit at 2 ns beside the same deck at 0.5 ns. Both pairs decoded the same bits, ended calibration on the same trim codes (28, 27, 27, 27 at tt and 24, 22, 24, 22 at ff_hot), gave the same first valid bit, and agreed within 0.02 uW in analog power and 0.1 mV in the highest capacitor voltage. The 2 ns runs took 14% less CPU time. The time step is still cut at every edge by the truncation error, and between the edges the 0.5 ns limit had set about 200 points of each period. The decode and power decks now run at a 2 ns limit.
+The error flag adds a second comparator decision and a timer to every period, which roughly doubles the cost of each decode point. Before it was added, the decode deck of bc23e17 was run at tt and 10 MHz and at ff_hot and 9 MHz with the step limit at 2 ns beside the same deck at 0.5 ns. Both pairs decoded the same bits, ended calibration on the same trim codes (28, 27, 27, 27 at tt and 24, 22, 24, 22 at ff_hot), gave the same first valid bit, and agreed within 0.02 uW in analog power and 0.1 mV in the highest capacitor voltage. The 2 ns runs took 14% less CPU time. The time step is still cut at every edge by the truncation error, and between the edges the 0.5 ns limit had set about 200 points of each period. The decode deck now runs at a 2 ns limit.
+
+## The power deck stays at 0.5 ns
+
+The power deck was moved to the same 2 ns limit without a run of its own, and the clean-clone CI of 82cb9d2 then gave 20 bit errors in its power run (power_run_decode). The run was repeated at tt with the controller's nodes saved. At 2.2055 us, during the input's falling edge and 2.7 ns before ef, one accepted step of 1.6 ns carried valid, data, c0 and cmp0 from 0 to 1.7 V and r0 from 1.8 V to 0, with no clock edge at the controller's flip-flops. Calibration had not ended, so valid rose 1.92 us after reset release, about a microsecond early, and the bits that followed were wrong. This deck has no XSPICE device, so ngspice keeps its truncation tolerance at 7, where the decode deck runs at 1, and the kit-cell flip-flops regenerate inside that long step.
+
+The same deck was run at tt at its former 0.5 ns limit and, beside it, at 2 ns with `.options trtol=1`. At 0.5 ns it decoded every bit it reached (14) with the first valid bit at 3.3238 us, as the co-simulated decode run gives, and a supply power of 291.65 uW, in 1573 s of CPU time. The run at trtol 1 was slower still, at 2.8 us of its 5 us after 37 minutes, and was stopped. The power deck is back at 0.5 ns.
+
