@@ -156,4 +156,4 @@ The plan was reviewed once before design by hand calculation, and a second time 
      - The resolution search stopped at its lowest point, 0.3%, so the model's agreement compared two floors.
      - Untested case
      - The search's first round is 0.1, 0.2, 0.3 and 2.0%, with a run at 0.0% when 0.1% is clean and rounds inside any wider bracket, so each figure is the smallest clean point with a failing point 0.1% below it.
-     - ``resolution`` and ``model`` commands (rows ``resolution``, ``model_resolution``, goal ``model_agreement_pct``), figure ``boundary_fail_pct``, and the search's tests in tests/test_resolution.py
+     - ``resolution`` and ``model`` commands (rows ``resolution``, ``model_resolution``, goal ``model_agreement_pct``), figure ``boundary_fail_pct``, and the search's tests in tests/test_resolution.py. In the clean-clone run of d665103 the transistors closed at 0.3% with 1 bit error at 0.2%, and the model at 0.2% with 3 at 0.1%

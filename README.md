@@ -35,24 +35,24 @@ The model command (discrim/model.py) runs the ratio, Schmitt, offset and noise b
 
 ## Results
 
-All figures below come from `make test`, run by `.ci/run` in a clean clone of commit c51f41e on 2026-12-23 with an empty HOME. The whole run exited 0, and both `signoff run signoff/quad.toml` and `signoff run signoff/discriminator.toml` ended in `SIGNOFF PASS`. The rows listed in signoff/pending are the project's own open items (crossings run outside CI, the error flag, the drawn comparator's offset and the solver tolerance at ff_hot), which no sign-off row judges. The lock check had no ../shared/lock in the clean clone, so it printed N/A there. `signoff lock` in the project passes. The column "view" says what was simulated. "extracted quad" means the drawn and extracted quad with the other blocks as schematic. "schematic" means hand-written netlists only. The datasheet's electrical characteristics give the least, typical and greatest figure of every row from the same run.
+All figures below come from `make test`, run by `.ci/run` in a clean clone of commit d665103 on 2026-12-24 with an empty HOME. The whole run exited 0, and both `signoff run signoff/quad.toml` and `signoff run signoff/discriminator.toml` ended in `SIGNOFF PASS`. The rows listed in signoff/pending are the project's own open items (crossings run outside CI, the error flag, the drawn comparator's offset, the solver tolerance at ff_hot and the view label of values.csv), which no sign-off row judges. The lock check had no ../shared/lock in the clean clone, so it printed N/A there. `signoff lock` in the project passes. The column "view" says what was simulated. "extracted quad" means the drawn and extracted quad with the other blocks as schematic. "schematic" means hand-written netlists only. signoff writes "schematic" in the netlist column of values.csv for the decoder rows, and the view given here is read from the cell netlists of the run folders by scripts/datasheet_table.py (pending row decoder_view_label). The datasheet's electrical characteristics give the least, typical and greatest figure of every row from the same run.
 
 | row | limit | worst | where | view | status |
 |---|---|---|---|---|---|
 | bit errors, 10 MHz, 4% deviation (decode_typ) | 0 bits | 0 | tt | extracted quad | met |
 | bit errors, 9 and 11 MHz, 4% deviation (decode_4pct) | 0 bits | 0 | tt, ss_cold, ff_hot | extracted quad | met |
-| first valid bit after reset release (first_bit) | 10 us | 3.58 us | ss_cold, 9 MHz | extracted quad | met |
-| smallest error-free deviation (resolution) | 2% | 0.3% | tt | extracted quad | met; the search's lowest point, see below |
+| first valid bit after reset release (first_bit) | 10 us | 3.694 us | ss_cold, 9 MHz | extracted quad | met |
+| smallest error-free deviation (resolution) | 2% | 0.3% | tt | extracted quad | met; 0.2% gave 1 bit error, so 0.3% is the boundary to 0.1% |
 | offset after calibration, worst of 60 samples (offset_trimmed) | 3 mV | 1.14 mV | ff_hot, sample 20 | schematic | met |
 | offset before trim, 60 samples (offset_untrimmed) | printed | 0.07 to 22.3 mV | all corners | schematic | stretch |
-| supply power, 1.8 V, 10 MHz, controller as kit cells (power) | 400 uW | 289.4 uW | tt | extracted quad | met |
-| smallest error-free deviation of the model (model_resolution) | printed | 0.3% | tt | model, parameters from this run's block benches at tt | stretch; the search's lowest point |
-| model against transistors, \|resolution − model_resolution\| (goal model_agreement_pct) | at most 0.5% | 0.0% | tt | model and extracted quad | met; both figures sit at the search's lowest point |
-| controller bench around the model (logic_bench) | 0 failed checks | 0 of 31200 | 9 and 11 MHz, no corners | controller RTL and model in Icarus | met |
+| supply power, 1.8 V, 10 MHz, controller as kit cells (power) | 400 uW | 291.6 uW | tt | extracted quad | met |
+| smallest error-free deviation of the model (model_resolution) | printed | 0.2% | tt | model, parameters from this run's block benches at tt | stretch; 0.1% gave 3 bit errors |
+| model against transistors, \|resolution − model_resolution\| (goal model_agreement_pct) | at most 0.5% | 0.1% | tt | model and extracted quad | met; both figures are boundaries |
+| controller bench around the model (logic_bench) | 0 failed checks | 0 of 33864 | 9 and 11 MHz, no corners | controller RTL and model in Icarus | met |
 | unknown outputs after reset release (logic_reset) | 0 | 0 in 1544 samples | no corners | controller RTL and model in Icarus | met |
 | route, DRC and antenna violations of the routed controller (flow_violations) | 0 | 0 | sky130hd, 80 ns ef period | OpenROAD flow | met |
-| worst setup slack, slow and fast corners, 5% derate (flow_setup_slack) | at least 0 | 7.068 ns | the flow's corners | routed controller | met |
-| worst hold slack, slow and fast corners, 5% derate (flow_hold_slack) | at least 0 | 0.0791 ns | the flow's corners | routed controller | met |
+| worst setup slack, slow and fast corners, 5% derate (flow_setup_slack) | at least 0 | 7.086 ns | slow corner | routed controller | met |
+| worst hold slack, slow and fast corners, 5% derate (flow_hold_slack) | at least 0 | 0.0646 ns | fast corner | routed controller | met |
 | 1% resolution (resolution_1pct) | 1% | 0.3% | tt | extracted quad | stretch, met |
 | bit errors at 15 MHz (decode_15mhz) | 0 bits | 0 | tt | extracted quad | stretch, met |
 | integrator threshold shift with the preamp and trim DAC as load (charge_ratio) | 0.2% | 0.124% | ss_cold | schematic | met |
@@ -63,10 +63,12 @@ All figures below come from `make test`, run by `.ci/run` in a clean clone of co
 | Schmitt width error under mismatch, mean ± 3 sigma of 20 samples (schmitt_width_mismatch) | ±0.6% | −0.34 to 0.46% | tt | schematic | met |
 | bit errors, four mismatch samples of the whole decoder (decode_mismatch) | 0 bits | 0 | tt, 10 MHz | extracted quad | met |
 | bit errors with the controller 10 ns late (decode_control_delay) | 0 bits | 0 | tt | extracted quad | met |
-| highest capacitor voltage from reset release (capacitor_headroom) | 600 mV | 549.3 mV | ff_hot, 9 MHz | extracted quad | met |
+| highest capacitor voltage from reset release (capacitor_headroom) | 600 mV | 549.2 mV | ff_hot, 9 MHz | extracted quad | met |
 | bit errors of the kit-cell controller run (power_run_decode) | 0 bits | 0 | tt | extracted quad | met |
 | quad alone, bit errors at 4% either way (quad_decode_4pct) | 0 bits | 0 | tt, ss_cold, ff_hot at 9 and 11 MHz | extracted quad | met |
 | quad alone, 50% boundary shift of slice 0, magnitude (quad_boundary_shift) | 0.2% | 0.108% | tt, 9 MHz (0.012 to 0.108% over the six points) | extracted quad | met |
+
+Every decode run and the power run printed err_bits = 0. That figure says little yet, because the decoder ties the controller's flag inputs in range until the quad has its flag latches.
 
 All four planted faults were caught in that run, each a patch under tests/faults/ that signoff applies to a copy:
 
@@ -74,47 +76,54 @@ All four planted faults were caught in that run, each a patch under tests/faults
 |---|---|---|---|
 | capsw_c2_two_units | C2 built from two units | charge_ratio | 24.44 to 24.61% at the three corners (limit 0.2%) |
 | schmitt_tail_neutralisation_left_out | schmitt_edge's tail neutralisation left out | schmitt_width_error | −0.797% at ss_cold, two of three corners outside ±0.3% |
-| controller_clean_on_leaving_p | each slice marked clean as it leaves P instead of as it enters it, so valid rises a period early | logic_bench | 48 failed checks |
+| controller_clean_on_leaving_p | each slice marked clean as it leaves P instead of as it enters it, so valid rises a period early | logic_bench | 72 failed checks |
 | quad_c1_unit_open | one C1 unit of each slice left on a net of its own in layout/quad.py | quad_decode_4pct | 4 bit errors out of 8 decisions at each of the six corner and frequency points |
 
 The model bench was also run once under the capsw fault, outside CI: the note "Model resolution under the capsw fault" records a model ratio shift of 24.54% and no error-free deviation up to 4.5%.
 
 The resolution search (discrim/resolution.py) brackets the boundary to 0.1%. Its first round runs 0.1, 0.2, 0.3 and 2.0% as four decode runs at once. The figure min_deviation_pct is the smallest clean point with every point above it clean, and boundary_fail_pct is the point with errors 0.1% below it. When 0.1% is clean, one run at 0.0% closes the bracket, because pulses of equal width cannot carry a pattern of both bit values, and a clean run there is refused. When 0.3% has errors, up to four points on the 0.1% grid inside the bracket are run at once, and then again inside the narrower bracket, so any boundary up to 2.0% is found in at most three rounds. When 2.0% has errors, the round of 3.0, 3.5, 4.0 and 4.5% comes next, followed by the same rounds inside the bracket. A bracket still wider than 0.1% after four rounds gives no figure, and the command fails. The model command uses the same search.
 
-The table above comes from the earlier search (0.3, 0.5, 1.0 and 2.0% in one round), which had no point with errors at tt, so its 0.3% is that search's lowest point and not a boundary. The present search was run on commit 2211c10 on 2026-12-24 at tt, with `signoff sim signoff/discriminator.toml resolution --corner tt` and `signoff sim signoff/discriminator.toml model --corner tt`. Both closed their bracket in the first round, at 0.2% with errors at 0.1%, so the agreement figure |resolution − model_resolution| is 0.0% between two boundaries.
+In the run of d665103 both searches closed their bracket in the first round, the transistors at 0.3% with errors at 0.2%, and the model at 0.2% with errors at 0.1%, so the agreement figure compares two boundaries.
 
 | deviation | bit errors of 35, extracted quad | bit errors of 35, model |
 |---|---|---|
-| 0.1% | 15 | 3 |
-| 0.2% | 0 | 0 |
+| 0.1% | 11 | 3 |
+| 0.2% | 1 | 0 |
 | 0.3% | 0 | 0 |
 | 2.0% | 0 | 0 |
 
-At 0.1% the transistors read 15 of the 23 checked 0s as 1 and every 1 correctly. The model's error-rate sweep (below) still has errors at 0.2% at tt over 50,003 random bits, so a long random stream needs 0.3% in the model where the pattern needs 0.2%. The resolution command's four runs took 961 to 968 s at once while a CI run shared the machine, and the model command 82 s.
+Every error on the transistors is a 0 read as 1. At 0.2% it is the 26th of the 35 checked bits. The same search on commit 2211c10, whose decode deck still limited the step at 0.5 ns, was clean at 0.2% and had 15 errors at 0.1% (`signoff sim signoff/discriminator.toml resolution --corner tt`). The point at 0.2% was run again on the same netlists at a 0.5 ns step limit (`signoff sim signoff/discriminator.toml decode --corner tt --samples 0 --at freq=10e6 --at alpha=0.2 --at step=5e-10`). It decoded every bit, and the same point with the controller 10 ns late had 3 errors. The boundary's last 0.1% therefore moves with the step and with the controller's delay, and 0.2% is clean only under some of them. The model's error-rate sweep (below) has errors at 0.2% at tt over 50,003 random bits, so the model too needs 0.3% for a long random stream. The resolution command's four runs took 997 s at once, and the model command 66 s.
 
-The analog share of the supply power in the decode runs of the clean-clone run of c51f41e (`analog_power_uw`) is 261.1 uW at tt and 10 MHz (259.8 to 263.0 uW over the four mismatch samples), 256.5 and 265.9 uW at tt and 9 and 11 MHz, 202.9 to 210.5 uW at ss_cold and 327.3 to 339.1 uW at ff_hot.
+The analog share of the supply power in the decode runs (`analog_power_uw`) is 261.2 uW at tt and 10 MHz (259.9 to 263.1 uW over the four mismatch samples), 256.5 and 266.0 uW at tt and 9 and 11 MHz, 203.0 to 210.5 uW at ss_cold and 327.3 to 339.1 uW at ff_hot.
 
 Outside CI, the crossings of the corners are in the note "Crossings outside CI". Two cases there are open and listed in signoff/pending: the Schmitt width error at ff, 1.62 V and 85 C (0.547%), and the trim range and residual at ff, 1.98 V and 85 C with res and cap high. Both were run on the schematic, before the quad was drawn.
 
-Wall times of the runs in that clean-clone run, from each run folder's first and last file times. Each run is one ngspice thread. The machine's 8 cores were shared by the two configurations (the quad's with 2 cores beside the decoder's), and the resolution command runs its four points at once:
+### Run time and CPU
+
+Wall times of the runs in the clean-clone run of d665103, from each run folder's first and last file times. Each run is one ngspice thread. The machine's 8 cores were shared by the two configurations (the quad's with 2 cores beside the decoder's), and the resolution command runs its four points at once:
 
 | bench | what one run is | runs | time of one run | sum |
 |---|---|---|---|---|
-| decode | one corner and frequency, 71 periods at a 0.5 ns step, extracted quad | 13 | 10.0 to 19.2 min | 193 min |
-| resolution | four decode runs at tt and 10 MHz, at once | 4 | 18.2 to 18.8 min | 74 min |
-| power | 50 periods with the controller as kit cells at transistor level | 1 | 20.3 min | 20 min |
-| offset | one mismatch sample | 60 | 0.3 to 0.5 min | 23 min |
-| quad | the quad alone, 11.6 periods | 6 (and 6 under the layout fault) | 2.9 to 3.5 min | 19 min (and 9.4 min for the fault) |
-| ratio | one slice's integrators, two rounds of four periods | 3 | 1.0 min | 3 min |
+| decode | one corner and frequency, 71 periods at a 2 ns step limit, extracted quad | 13 | 8.5 to 17.0 min | 170 min |
+| resolution | four decode runs at tt and 10 MHz, at once | 4 | 16.6 min | 66 min |
+| power | 50 periods at a 0.5 ns step limit with the controller as kit cells at transistor level | 1 | 20.8 min | 21 min |
+| offset | one mismatch sample | 60 | 0.4 to 0.7 min | 29 min |
+| quad | the quad alone, 11.6 periods | 6 (and 6 under the layout fault) | 3.2 to 4.1 min | 22 min (and 17 min for the fault) |
+| ratio | one slice's integrators, two rounds of four periods | 3 | 0.9 to 1.0 min | 3 min |
 | schmitt | a few periods of schmitt_edge | 23 | 0.2 min | 4 min |
-| model | ratio, Schmitt, offset and noise benches at tt, then the model's resolution search in Icarus | 1 | 1.0 min | 1 min |
-| flow | the controller through OpenROAD | 1 | 1.9 min | 2 min |
+| model | ratio, Schmitt, offset and noise benches at tt, then the model's resolution search in Icarus | 1 | 1.1 min | 1 min |
+| flow | the controller through OpenROAD | 1 | 2.1 min | 2 min |
 | logic | the logic bench and the reset test in Icarus | 1 | under 0.1 min | under 0.1 min |
-| faults (decoder) | the capsw, Schmitt and controller faults, each on its target row | 3 | | 1.8 min in all |
+| faults (decoder) | the capsw, Schmitt and controller faults, each on its target row | 7 | | 3.4 min in all |
 
-The whole `.ci/run` in that clean clone took 2672 s (44.5 minutes) on 8 cores, against 45 minutes, and that of f3f1691, the same benches without the two trim rows' extra corners, 2611 s (43.5 minutes) earlier the same day. No other simulation ran on the machine during either run. The same benches took 79 minutes in the clean-clone run of aaef39d, with decode runs of 18 to 35 minutes, ratio runs of 2.4 to 2.5 minutes and the power run 33 minutes. Between aaef39d and c51f41e no circuit, solver setting or step changed, and the only deck change is two lines that the offset deck prints; the commits add the model, logic and flow commands, two rows' corners that the offset runs already covered, and documents. Every kind of run took between a third and two thirds of its time in the aaef39d run, so the limit was met, with 0.5 minutes to spare, because the machine ran the same work faster that day, not because the design's runs were shortened. The row ci_time has left signoff/pending on these two runs. The earlier days' 73.5 and 79 minutes stay in the note "Whole-decoder run over its time limit" as the risk to that margin: on a day as slow as those, the same commit would miss 45 minutes again.
+The CPU time of a whole CI run is summed over every process that `.ci/run` waited for, as `/usr/bin/time -v` reports it (user and system time). The machine's speed changes from day to day, so one decode point at tt and 10 MHz of each commit was also run side by side, on the same machine at the same time (`signoff sim signoff/discriminator.toml decode --corner tt --samples 0 --at freq=10e6`, which runs the nominal point and the one with the controller 10 ns late, each time in a fresh clean clone):
 
-A third clean-clone run, of commit c5ad06a on 2026-12-23 (after the model benches' input stream and the resolution command's round runner were each made one piece of code), ended in `SIGNOFF PASS` on both configurations with every figure in values.csv equal to that of c51f41e, in 2526 s (42.1 minutes).
+| commit | decode point at tt, side by side | whole `.ci/run`, CPU | whole `.ci/run`, wall |
+|---|---|---|---|
+| bc23e17 | 1112 s | 284 min (17,015 s) | 47.0 min |
+| d665103 | 983 s (0.885 of bc23e17's), run on 3a88d7f, whose decode deck and netlists are those of d665103 | 254 min (15,244 s), 0.896 of bc23e17's | 44.1 min |
+
+The two whole runs were made in clean clones on 2026-12-24, one after the other, with no other simulation on the machine, and both ended in `SIGNOFF PASS` on both configurations. Both ratios put the landing's CPU time under bc23e17's, so it has not grown. The decode point of d665103 costs less because its decode deck limits the step at 2 ns where bc23e17's limited it at 0.5 ns (the note "Decode time step at the resolution boundary"). Its power deck is back at 0.5 ns, because the kit-cell controller flipped state without a clock edge at 2 ns, as that note describes.
 
 ## Error rate of the model
 

@@ -8,7 +8,7 @@ Each bit is decided by double integration in one of four identical slices. A cas
 
 The Schmitt input (schmitt_edge) squares the input against a reference at the middle of its 0.7 VDD swing and produces the data level d and the edge pulses er and ef. Each slice forms its C1 and C2 windows from er and ef through its own latches, so the window edges do not depend on the controller's delay. The controller is clocked by ef and changes the roles just after each falling edge. The comparator of each slice is a PMOS-input preamplifier with a 6-bit current trim DAC in its load, followed by a StrongARM latch that fires at the rising edge of d in C and whose decision is held until the next one.
 
-After reset the controller joins C1 and C2 in every slice, so each comparator sees its own inputs shorted at the common mode of normal operation. A successive-approximation search then sets each slice's trim code from the MSB, one bit a slice every four periods. Once the search is done, cal opens, the slice that was in P at that edge is held in R for one period, and valid rises with the decision of the first slice that entered P with cal open. From then on data changes once a period, and strobe (d gated by valid) rises with the input's rising edge, at least 30 ns after data has changed.
+After reset the controller joins C1 and C2 in every slice, so each comparator sees its own inputs shorted at the common mode of normal operation. A successive-approximation search then sets each slice's trim code from the MSB, one bit a slice every four periods. Once the search is done, cal opens, the slice that was in P at that edge is held in R for one period, and valid rises with the decision of the first slice that entered P with cal open. data, valid and err leave the controller one period after the decision is read, so that the slice's flags have settled. From then on data changes once a period, and strobe (d gated by valid) rises with the input's rising edge, at least 30 ns after data has changed.
 
 ## Pins
 
@@ -39,23 +39,23 @@ The characterisation corners are tt (1.8 V, 27 C), ss_cold (ss transistors, 1.62
 
 ## Electrical characteristics
 
-Every row of the sign-off configurations, from `make test` run by `.ci/run` in a clean clone of commit c51f41e on 2026-12-23 (`signoff run signoff/discriminator.toml` and `signoff run signoff/quad.toml`, both SIGNOFF PASS). The table was written by scripts/datasheet_table.py from that run's build/signoff/*/spec/values.csv. min and max are over every corner, frequency and mismatch sample that the row runs, and typ is the figure at tt (a range where tt has several points or samples). "extracted quad" means the drawn and extracted quad with schmitt_edge, bias, the trim DACs and the controller as schematic; "schematic" means hand-written netlists only. The offset figures are magnitudes. The Schmitt figures are signed: positive where the window from er to ef is longer than the input pulse. Rows marked stretch are printed, or held to a target beyond the specification's, and do not decide the verdict.
+Every row of the sign-off configurations, from `make test` run by `.ci/run` in a clean clone of commit d665103 on 2026-12-24 (`signoff run signoff/discriminator.toml` and `signoff run signoff/quad.toml`, both SIGNOFF PASS). The table was written by scripts/datasheet_table.py from that run's build/signoff/*/spec/values.csv. min and max are over every corner, frequency and mismatch sample that the row runs, and typ is the figure at tt (a range where tt has several points or samples). "extracted quad" means the drawn and extracted quad with schmitt_edge, bias, the trim DACs and the controller as schematic; "schematic" means hand-written netlists only. The offset figures are magnitudes. The Schmitt figures are signed: positive where the window from er to ef is longer than the input pulse. Rows marked stretch are printed, or held to a target beyond the specification's, and do not decide the verdict.
 
 | parameter | row | limit | min | typ (tt) | max | unit | corners | view |
 |---|---|---|---|---|---|---|---|---|
 | 32-bit pattern at 10 MHz and 4% deviation, bit errors at typical | `decode_typ` | at most 0 | 0 | 0 | 0 | bits | tt | extracted quad |
 | 32-bit pattern at 4% deviation, 9 and 11 MHz, bit errors | `decode_4pct` | at most 0 | 0 | 0 | 0 | bits | tt, ss_cold, ff_hot | extracted quad |
-| first valid bit after reset release | `first_bit` | at most 10 | 2.93 | 2.931 to 3.582 | 3.583 | us | tt, ss_cold, ff_hot | extracted quad |
+| first valid bit after reset release | `first_bit` | at most 10 | 3.021 | 3.022 to 3.693 | 3.694 | us | tt, ss_cold, ff_hot | extracted quad |
 | smallest error-free deviation at 10 MHz, percent of the period | `resolution` | at most 2 | 0.3 | 0.3 | 0.3 | % | tt | extracted quad |
 | comparator offset after calibration, worst sample | `offset_trimmed` | at most 3 | 0.01562 | 0.01562 to 0.9219 | 1.141 | mV | tt, ss_cold, ff_hot | schematic |
 | comparator offset before trim, printed beside the trimmed offset (stretch) | `offset_untrimmed` | printed | 0.06874 | 0.1698 to 15.12 | 22.29 | mV | tt, ss_cold, ff_hot | schematic |
-| supply power at 1.8 V and 10 MHz | `power` | at most 400 | 289.4 | 289.4 | 289.4 | uW | tt | extracted quad |
-| smallest error-free deviation of the model, for the agreement goal (stretch) | `model_resolution` | printed | 0.3 | 0.3 | 0.3 | % | tt | model, parameters from schematic benches |
+| supply power at 1.8 V and 10 MHz | `power` | at most 400 | 291.6 | 291.6 | 291.6 | uW | tt | extracted quad |
+| smallest error-free deviation of the model, for the agreement goal (stretch) | `model_resolution` | printed | 0.2 | 0.2 | 0.2 | % | tt | model, parameters from schematic benches |
 | self-checking controller bench around the model | `logic_bench` | at most 0 | 0 |  | 0 | checks | none (Icarus) | controller RTL and model in Icarus |
 | controller outputs unknown after reset in Icarus | `logic_reset` | at most 0 | 0 |  | 0 | outputs | none (Icarus) | controller RTL and model in Icarus |
 | routing, DRC and antenna violations of the routed controller | `flow_violations` | at most 0 | 0 |  | 0 | violations | the flow's slow and fast Liberty corners | routed controller, static timing |
-| worst setup slack at the slow and fast corners with 5% derate | `flow_setup_slack` | at least 0 | 7.068 |  | 7.068 | ns | the flow's slow and fast Liberty corners | routed controller, static timing |
-| worst hold slack at the slow and fast corners with 5% derate | `flow_hold_slack` | at least 0 | 0.0791 |  | 0.0791 | ns | the flow's slow and fast Liberty corners | routed controller, static timing |
+| worst setup slack at the slow and fast corners with 5% derate | `flow_setup_slack` | at least 0 | 7.086 |  | 7.086 | ns | the flow's slow and fast Liberty corners | routed controller, static timing |
+| worst hold slack at the slow and fast corners with 5% derate | `flow_hold_slack` | at least 0 | 0.0646 |  | 0.0646 | ns | the flow's slow and fast Liberty corners | routed controller, static timing |
 | stretch: 1% resolution at typical | `resolution_1pct` | at most 1 | 0.3 | 0.3 | 0.3 | % | tt | extracted quad |
 | stretch: 32-bit pattern at 15 MHz and 4% deviation at typical | `decode_15mhz` | at most 0 | 0 | 0 | 0 | bits | tt | extracted quad |
 | threshold shift of one slice's integrators, loaded by its preamp, at 50% duty, as a share of the period | `charge_ratio` | at most 0.2 | 0.07113 | 0.09193 | 0.1237 | % | tt, ss_cold, ff_hot | schematic |
@@ -71,7 +71,7 @@ Every row of the sign-off configurations, from `make test` run by `.ci/run` in a
 | pulse-width distortion of schmitt_edge under mismatch, mean and 3 sigma of 20 fixed-seed samples | `schmitt_width_mismatch` | -0.6 to 0.6 | -0.3393 | -0.3393 to 0.4564 | 0.4564 | % | tt | schematic |
 | 32-bit pattern at 10 MHz and 4% deviation, every one of four fixed-seed mismatch samples of the whole decoder | `decode_mismatch` | at most 0 | 0 | 0 | 0 | bits | tt | extracted quad |
 | 32-bit pattern at 10 MHz and 4% deviation with the controller's outputs 10 ns late | `decode_control_delay` | at most 0 | 0 | 0 | 0 | bits | tt | extracted quad |
-| highest integrating capacitor voltage from reset release on, which keeps the cascodes in saturation | `capacitor_headroom` | at most 600 | 346.6 | 394.8 to 482.4 | 549.3 | mV | tt, ss_cold, ff_hot | extracted quad |
+| highest integrating capacitor voltage from reset release on, which keeps the cascodes in saturation | `capacitor_headroom` | at most 600 | 346.7 | 394.7 to 482.4 | 549.2 | mV | tt, ss_cold, ff_hot | extracted quad |
 | bit errors of the power run, where the controller is kit cells at transistor level | `power_run_decode` | at most 0 | 0 | 0 | 0 | bits | tt | extracted quad |
 | the drawn quad alone, roles and edge pulses from the bench, decisions on windows of 4% deviation either way at 9 and 11 MHz | `quad_decode_4pct` | at most 0 | 0 | 0 | 0 | bits | tt, ss_cold, ff_hot | extracted quad |
 | shift of one slice's 50% boundary in the quad, from C1 and C2 after a 50% window whose duty is taken from er and ef, as a share of the period | `quad_boundary_shift` | at most 0.2 | 0.0121 | 0.0357 to 0.1084 | 0.1084 | % | tt, ss_cold, ff_hot | extracted quad |
@@ -81,18 +81,19 @@ Every row of the sign-off configurations, from `make test` run by `.ci/run` in a
 | event | typical | worst | unit | from |
 |---|---|---|---|---|
 | reset release to cal open | 30 | 30 | periods | the controller's sequence: two synchroniser edges, then 24 periods of search for the four slices at once, then the hand-over |
-| reset release to the first valid bit | 3.22 (10 MHz) | 3.58 (ss_cold, 9 MHz) | us | first_bit |
+| reset release to the first valid bit | 3.32 (10 MHz) | 3.69 (ss_cold, 9 MHz) | us | first_bit |
+| slice decision to data, valid and err | 1 | 1 | period | the controller's sequence: the decision read at one ef leaves at the next |
 | data stable before strobe rises | | 30 | ns | the controller changes data at ef, and strobe rises with the next rising edge |
 | controller output delay tolerated | | 10 | ns | decode_control_delay |
 
 ## Power
 
-Supply power at 1.8 V, tt and 10 MHz, with the controller simulated as kit cells at transistor level, is 289.4 uW against the 400 uW limit (power, extracted quad, the run of commit c51f41e above). The analog share printed by the decode runs of the same run (analog_power_uw, everything but the controller) is:
+Supply power at 1.8 V, tt and 10 MHz, with the controller simulated as kit cells at transistor level, is 291.6 uW against the 400 uW limit (power, extracted quad, the run of commit d665103 above). The analog share printed by the decode runs of the same run (analog_power_uw, everything but the controller) is:
 
 | corner | 9 MHz | 10 MHz | 11 MHz | unit |
 |---|---|---|---|---|
-| tt | 256.5 | 261.1 (259.8 to 263.0 over four mismatch samples) | 265.9 | uW |
-| ss_cold | 202.9 | | 210.5 | uW |
+| tt | 256.5 | 261.2 (259.9 to 263.1 over four mismatch samples) | 266.0 | uW |
+| ss_cold | 203.0 | | 210.5 | uW |
 | ff_hot | 327.3 | | 339.1 | uW |
 
 From 9 to 11 MHz the analog share at tt rises by 9.4 uW, about 4.7 uW a MHz, so a straight line through those two points leaves about 214 uW of the 261 uW at 10 MHz that does not scale with the input frequency: the branches, preamplifiers, trim DACs, bias and schmitt_edge are biased by design, and the latches, switches and edge logic draw their current with the input's edges. At 15 MHz (the stretch decode) the analog share is 284.7 uW, close to the 284.5 uW that the same line gives there.
@@ -119,9 +120,9 @@ Bit error rate of the model against the deviation of the pulse width from 50% of
 
 ## Known limits
 
-- The smallest error-free deviation is reported as 0.3% at tt, which is the lowest point that the resolution search tries. The circuit's own boundary was not searched below it, and the model's agreement with the transistors (0.0%) compares two figures that both sit at that point.
+- The smallest error-free deviation at tt is 0.3%, with one bit error at 0.2%, and the model's is 0.2%, with errors at 0.1%. The boundary's last 0.1% moves with the simulator's step limit and the controller's delay: at a 0.5 ns limit the transistors were clean at 0.2%, and had 3 errors there with the controller 10 ns late.
 - The comparator noise in the model is an estimate from a .noise analysis of the preamplifier, referred to its input over 1 kHz to 10 GHz. The StrongARM's own noise is not included, and the transient benches are noiseless.
 - Outside the three characterisation corners, the Schmitt width error reaches 0.547% of the period at ff, 1.62 V, 85 C (limit 0.3%), and at ff, 1.98 V, 85 C with resistors and capacitors high two of 20 mismatch samples end 1.86 and 2.05 mV from threshold after trim against the 1.5 mV design target. Both cases were run on the schematic.
 - At ff_hot the calibration codes reached in the decode run change with the simulator's truncation tolerance, so those codes are not shown to be converged.
 - The offset and trim rows simulate the schematic preamplifier and latch. The drawn comparator adds an offset of its own wiring, about 11 to 13 mV at the preamplifier input in a quad bench run at 1% windows with the trim codes at 32 (ff_hot, 11 MHz, outside CI, before the last changes to the hold and window latches), which the trim must absorb inside its range. The decode rows on the extracted quad calibrate that offset away, but no row holds the trim range against it.
-- Out-of-range pulse widths raise no flag. The error flag is later work.
+- Out-of-range pulse widths raise no flag, and err stays 0. The flag's circuit exists on the schematic (note "Error flag on the schematic") and is not yet in the drawn quad.

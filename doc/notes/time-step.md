@@ -39,3 +39,6 @@ The power deck was moved to the same 2 ns limit without a run of its own, and th
 
 The same deck was run at tt at its former 0.5 ns limit and, beside it, at 2 ns with `.options trtol=1`. At 0.5 ns it decoded every bit it reached (14) with the first valid bit at 3.3238 us, as the co-simulated decode run gives, and a supply power of 291.65 uW, in 1573 s of CPU time. The run at trtol 1 was slower still, at 2.8 us of its 5 us after 37 minutes, and was stopped. The power deck is back at 0.5 ns.
 
+## The step at the resolution boundary
+
+In the clean-clone CI of d665103 the resolution search at the 2 ns limit found 1 bit error at 0.2% (a 0 read as 1) and closed at 0.3%, where the search on 2211c10 at 0.5 ns had been clean at 0.2%. The 0.2% point of d665103 was run again at tt and 10 MHz at 0.5 ns with `signoff sim signoff/discriminator.toml decode --corner tt --samples 0 --at freq=10e6 --at alpha=0.2 --at step=5e-10`. It decoded every bit, and the same point with the controller 10 ns late had 3 errors. The 0.2% point therefore lies on the boundary, where the step and the controller's delay each decide a bit or a few, and the figure of the search can move by its 0.1% grid with the step. The 4% rows are far from it and were not affected.
