@@ -42,6 +42,18 @@ The bench changes roles 0.12 of a period after the falling edge of a 50% pulse, 
 
 Each slice now makes one flag compare in each R (commit 9546028 on the schematic cut). A latch in capsw is set as done first rises in R and cleared when R ends, and its output held, which is r until then, takes the place of r in raw, in the unit switches to c2out, in the latch clock and in the feet of the flag latches. With it the quad bench on the schematic gives 0.074% at 9 MHz and 0.108% at 11 MHz at tt, 0.122% and 0.126% at ss_cold and 0.099% and 0.126% at ff_hot, with no bit error, and the ratio bench at tt 0.056% (0.079% before). The flag bench gives no wrong flag and no main error at tt, ss_cold and ff_hot, with width thresholds of 24.70 to 25.57% and low-time thresholds of 73.81 to 74.96% over the three corners. The quad without the flag has not been run on the schematic at ss_cold or ff_hot.
 
+## Whole decoder with the flag
+
+The decoder of commit b70abb0 (the cut with one flag compare per R) was run on the schematic at tt and 10 MHz with `signoff sim signoff/discriminator.toml decode --corner tt --samples 0 --schematic --at freq=10e6`, beside the same command on d665103, the decoder without the flag. The CPU times below were read from each ngspice process every 20 s, so each is low by up to 20 s.
+
+| run | bit errors | err | analog power | CPU time |
+|---|---|---|---|---|
+| without the flag, 71 periods | 0 | 0 | 226.1 uW | about 6.7 min |
+| with the flag, 71 periods | 0 | 0 over the pattern | 269.9 uW | about 22.4 min |
+| with the flag, controller 10 ns late, 82 periods with the out-of-range tail | 0, and 0 over the tail | on exactly the 4 out-of-range pulses of the tail | 269.7 uW | about 27 min |
+
+The tail run decoded every bit around the out-of-range pulses and kept their main decisions in data. The flag costs about 44 uW of analog power at tt, over the 40 uW that its plan allows, and its timer, which runs in every R, is the likely share. The schematic decode point with the flag takes about 3.3 times the CPU time of one without it.
+
 ## What keeps the flag out of the quad
 
-The flag is not yet in the quad that the decoder and its layout use, so error_flag stays in signoff/pending. Its layout has not been drawn. A first layout of the flag's first version was started and did not land. A whole decode at tt and 10 MHz on the schematic of commit 1abf3e9 decoded every bit with no err, in 38 minutes of wall time, where bc23e17's extracted quad took 18 minutes on the same machine the same morning, both beside other runs. Only wall time was compared, so the flag's share of the CPU time is not measured, but it is likely near half of each decode point. The CI's CPU time must not grow, so the decode runs need to become cheaper before the flag goes in.
+The flag is not yet in the quad that the decoder and its layout use, so error_flag stays in signoff/pending. Its layout has not been drawn. A first layout of the flag's first version was started and did not land. Its power is over its allowance, and a decode point with it costs about 3.3 times as much CPU time, while the CI's CPU time must not grow, so both the flag's timer and the decode runs must become cheaper before the flag goes in.
