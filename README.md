@@ -123,7 +123,7 @@ The CPU time of a whole CI run is summed over every process that `.ci/run` waite
 | bc23e17 | 1112 s | 284 min (17,015 s) | 47.0 min |
 | d665103 | 983 s (0.885 of bc23e17's), run on 3a88d7f, whose decode deck and netlists are those of d665103 | 254 min (15,244 s), 0.896 of bc23e17's | 44.1 min |
 
-The two whole runs were made in clean clones on 2026-12-24, one after the other, with no other simulation on the machine, and both ended in `SIGNOFF PASS` on both configurations. Both ratios put the landing's CPU time under bc23e17's, so it has not grown. The decode point of d665103 costs less because its decode deck limits the step at 2 ns where bc23e17's limited it at 0.5 ns (the note "Decode time step at the resolution boundary"). Its power deck is back at 0.5 ns, because the kit-cell controller flipped state without a clock edge at 2 ns, as that note describes.
+The two whole runs were made in clean clones on 2026-12-24, one after the other, with no other simulation on the machine, and both ended in `SIGNOFF PASS` on both configurations. Both ratios put the landing's CPU time under bc23e17's, so it has not grown. A further clean-clone run, of e4c500b on the same day (after d665103 only documents and the pending list changed), ended in `SIGNOFF PASS` on both configurations with every figure in values.csv equal to that of d665103, in 47.0 minutes and 274 CPU-minutes, which shows how much the same work moves within one day. The decode point of d665103 costs less because its decode deck limits the step at 2 ns where bc23e17's limited it at 0.5 ns (the note "Decode time step at the resolution boundary"). Its power deck is back at 0.5 ns, because the kit-cell controller flipped state without a clock edge at 2 ns, as that note describes.
 
 ## Error rate of the model
 
