@@ -10,4 +10,4 @@ wrdata writes the time to six significant digits, and the deck's echo writes the
 
 ## Fix
 
-One function, reaches_slot_end in discrim/decode.py, now decides for all three checks, and allows a thousandth of a period, which covers the six-digit rounding over more than 80 periods. The 15 MHz runs of the failed CI decode every bit when read with it. Tests cover a run that stops at the last slot's end, written to six digits at 9, 10 and 15 MHz, and a run that stops a hundredth of a period short of it, which is still refused.
+One function, reaches_slot_end in discrim/decode.py, now decides for all three checks, and allows a thousandth of a period, which covers the six-digit rounding over more than 80 periods. The two 15 MHz runs of 82cb9d2, repeated at tt with `signoff sim signoff/discriminator.toml decode --corner tt --samples 0 --at freq=15e6`, decode every bit when read with it. Tests cover a run that stops at the last slot's end, written to six digits at 9, 10 and 15 MHz, and a run that stops a hundredth of a period short of it, which is still refused.
