@@ -54,6 +54,44 @@ The decoder of commit b70abb0 (the cut with one flag compare per R) was run on t
 
 The tail run decoded every bit around the out-of-range pulses and kept their main decisions in data. The flag costs about 44 uW of analog power at tt, over the 40 uW that its plan allows, and its timer, which runs in every R, is the likely share. The schematic decode point with the flag takes about 3.3 times the CPU time of one without it.
 
+## Steered flag current and lean sequence
+
+The cut of b70abb0 drew about 44 uW at tt for the flag. Measured on the quad bench at 9 MHz and tt, with the mean supply current taken from period 3 to 11, the flag added 23.3 uA to the 123.9 uA of the quad without it. Of that, 17.0 uA was the flag branch's two sources of twelve units, each running all the time and dumped outside its window, and 3.8 uA stopped with the timer.
+
+Two changes followed, each on a branch of its own (flag-steer for the branch, flag-lean for the sequence), and were joined in commit e56d46c of the branch flag-lean-int:
+- One source of twelve units is steered between the two rails by the gates of two small cascodes, to rw while d is high and to rl while it is low. Their shared source node stays at the conducting cascode's gate plus its vsg, so no node carries one rail's charge into the other. The cascode gates swing between vdd and a local cascode bias, filtered from vbpc by a long device and a gate capacitor, so the slice branches do not feel the hand-over.
+- The five-stage timer is replaced by one ramp a slice from the start of R. The flag compare fires at the first time in R that the ramp has crossed and d is high, so it shares the time steps of an input edge. The park, the equaliser and the end of the compare are taken from the latch's own resolution, the discharge moves to P, and the flag latches are dynamic. The plan asks for self-timed clocks because an out-of-range pulse may last only 9 ns at 11 MHz, so the compare must be complete within the high time of the pulse that follows the bit.
+
+The steered branch alone, on the cut of b70abb0 (commit 1d681be of the branch flag-steer), was run on the schematic at the three corners:
+
+| bench | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| flag bench, wrong flags and main errors | 0 and 0 | 0 and 0 | 0 and 0 |
+| width threshold | 24.74 to 25.28% | 25.54 to 25.81% | 24.57 to 25.23% |
+| low-time threshold | 74.77 to 75.01% | 74.78 to 74.93% | 74.67 to 74.92% |
+| ratio bench, threshold shift | 0.037% | 0.080% | 0.061% |
+| quad bench, boundary shift at 9 and 11 MHz | 0.080 and 0.100% | 0.122 and 0.133% | 0.095 and 0.122% |
+
+It takes the flag's share of the quad bench's supply current at 9 MHz and tt from 23.3 to 14.9 uA. The ripple on vbpc in the ratio deck fell from 60.7 to 8.4 mV. The flag bench on that branch runs at a truncation tolerance of 1 instead of 3 (commit 1096d82), because at 3 several latches flipped in one step as the old timer's first stage snapped, with no input to drive them.
+
+On e56d46c at tt, the flag bench (`signoff sim signoff/quad.toml flag --corner tt --schematic --samples 0`) gave no wrong flag in 64 and no main error, with width thresholds of 24.62 to 25.27% and low-time thresholds of 74.81 to 75.08%. The quad bench gave a boundary shift of 0.114% at 9 MHz and 0.139% at 11 MHz with no bit error, in 254 s of CPU time for its two runs against 193 s for the quad without the flag (run earlier the same day, not side by side). ss_cold and ff_hot have not been run on e56d46c.
+
+The decoder of e56d46c was run on the schematic at tt and 10 MHz with `signoff sim signoff/discriminator.toml decode --corner tt --samples 0 --schematic --at freq=10e6`, beside the same command on d665103 (the decoder without the flag) on the same machine at the same time:
+
+| run | bit errors | err | analog power | CPU time |
+|---|---|---|---|---|
+| without the flag, 71 periods | 0 | 0 | 226.08 uW | 534 s (mean of the two runs, 1069 s in all) |
+| e56d46c, 71 periods | 0 | 0 | 248.25 uW | about 791 s (wall time of the run, one thread) |
+| e56d46c, controller 10 ns late, 82 periods with the out-of-range tail | 0, and 0 over the tail | on exactly the 4 out-of-range pulses | 248.27 uW | 1711 s for the two runs in all |
+
+The flag now draws 22.2 uW at tt, within its 40 uW. A decode point with it costs about 1.43 times the CPU time of one without it (1.49 per simulated period over both runs), against 3.3 times for b70abb0.
+
+## CPU in the whole decoder
+
+Every whole-decoder run contains the quad, so the flag's cost falls on the 13 decode runs, the 4 resolution runs and the power run. In the clean-clone CI of d665103 these took 257 of the 338 minutes summed over its runs (76%). At 1.43 times a decode run, the CI's CPU time would grow by about a third, while it must not grow at all. Two versions have been run in the whole decoder, b70abb0 at 3.3 times and e56d46c at 1.43 times, and both miss it.
+
+The decode run's own cost was profiled on a copy of a tt 15 MHz decode run folder of main (extracted quad) with `rusage all` added. It took 590 s of CPU time, three quarters of it in evaluating the devices, over 24,080 time points of which 28% were rejected. Copies cut to 30 periods show that the rejections come from the truncation tolerance of 1 that ngspice takes with XSPICE devices, not from Newton failures. With `itl4=30` the points were exactly the same, and with `method=gear` the run took 1.5 times as long. The truncation tolerance itself cannot be eased, since at 7 the calibration codes and the bits at ff_hot change (calibration_solver_tolerance in signoff/pending). The power deck at a 1 ns step limit took 1030 s against 1352 s at 0.5 ns side by side, decoded every bit and gave 293.07 uW against 291.65 uW, but it keeps 0.5 ns, because that 2% of the CI's time would rest on the same long steps that flipped the kit-cell flip-flops at 2 ns.
+
 ## What keeps the flag out of the quad
 
-The flag is not yet in the quad that the decoder and its layout use, so error_flag stays in signoff/pending. Its layout has not been drawn. A first layout of the flag's first version was started and did not land. Its power is over its allowance, and a decode point with it costs about 3.3 times as much CPU time, while the CI's CPU time must not grow, so both the flag's timer and the decode runs must become cheaper before the flag goes in.
+The flag is not yet in the quad that the decoder and its layout use, so error_flag stays in signoff/pending. Its power is now within its allowance, but a whole-decoder run with it costs about 1.43 times one without it, which the CI's CPU time cannot absorb, and no saving of that size was found elsewhere in the decode runs. Its layout has not been drawn.
