@@ -70,8 +70,10 @@ xll2 fl2 0 0 vdd vdd fl2_in sky130_fd_sc_hd__buf_1
 xll3 fl3 0 0 vdd vdd fl3_in sky130_fd_sc_hd__buf_1
 
 * the compare latch regenerates in tens of picoseconds, and at the default truncation tolerance
-* of 7 its first flag decisions came out against inputs of 100 mV; at 3 they follow the input
-.options klu trtol=3 rshunt=1e12
+* of 7 its first flag decisions came out against inputs of 100 mV
+* at 3 the solver still took a whole latch decision, or the r timer's snap, in one long step now
+* and then, which decided 160 mV the wrong way or flipped held latches that no input touched
+.options klu trtol=1 rshunt=1e12
 
 .control
 set num_threads=1
