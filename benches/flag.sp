@@ -77,7 +77,7 @@ xll3 fl3 0 0 vdd vdd fl3_in sky130_fd_sc_hd__buf_1
 set num_threads=1
 save v(src) v(s0) v(s1) v(s2) v(s3) v(c0) v(c1) v(c2) v(c3) v(r0) v(r1) v(r2) v(r3)
 + v(cmp0) v(cmp1) v(cmp2) v(cmp3) v(fw0) v(fw1) v(fw2) v(fw3) v(fl0) v(fl1) v(fl2) v(fl3)
-+ v(xquad.xslice0.c1) v(xquad.xslice0.wunit) v(xquad.xslice0.lunit) v(xquad.xslice1.c1) v(xquad.xslice1.wunit) v(xquad.xslice1.lunit) v(xquad.xslice2.c1) v(xquad.xslice2.wunit) v(xquad.xslice2.lunit) v(xquad.xslice3.c1) v(xquad.xslice3.wunit) v(xquad.xslice3.lunit) v(xquad.sf)
++ v(xquad.xslice0.c1) v(xquad.xslice0.wunit) v(xquad.xslice0.lunit) v(xquad.xslice1.c1) v(xquad.xslice1.wunit) v(xquad.xslice1.lunit) v(xquad.xslice2.c1) v(xquad.xslice2.wunit) v(xquad.xslice2.lunit) v(xquad.xslice3.c1) v(xquad.xslice3.wunit) v(xquad.xslice3.lunit) v(xquad.xslice0.clk) v(xquad.xslice1.clk) v(xquad.xslice2.clk) v(xquad.xslice3.clk)
 tran $&step $&finish
 echo "supply_v = $&supply"
 echo "per $&per vdd $&supply" > flag_params.txt
@@ -85,6 +85,6 @@ set wr_singlescale
 set wr_vecnames
 wrdata flag_waves.txt v(src) v(s0) v(s1) v(s2) v(s3) v(c0) v(c1) v(c2) v(c3) v(r0) v(r1) v(r2) v(r3)
 + v(cmp0) v(cmp1) v(cmp2) v(cmp3) v(fw0) v(fw1) v(fw2) v(fw3) v(fl0) v(fl1) v(fl2) v(fl3)
-+ v(xquad.xslice0.c1) v(xquad.xslice0.wunit) v(xquad.xslice0.lunit) v(xquad.xslice1.c1) v(xquad.xslice1.wunit) v(xquad.xslice1.lunit) v(xquad.xslice2.c1) v(xquad.xslice2.wunit) v(xquad.xslice2.lunit) v(xquad.xslice3.c1) v(xquad.xslice3.wunit) v(xquad.xslice3.lunit) v(xquad.sf)
++ v(xquad.xslice0.c1) v(xquad.xslice0.wunit) v(xquad.xslice0.lunit) v(xquad.xslice1.c1) v(xquad.xslice1.wunit) v(xquad.xslice1.lunit) v(xquad.xslice2.c1) v(xquad.xslice2.wunit) v(xquad.xslice2.lunit) v(xquad.xslice3.c1) v(xquad.xslice3.wunit) v(xquad.xslice3.lunit) v(xquad.xslice0.clk) v(xquad.xslice1.clk) v(xquad.xslice2.clk) v(xquad.xslice3.clk)
 .endc
 .end

@@ -16,7 +16,7 @@ xpre inp inn outp outn vbpt trimp trimn vdd vss preamp
 xdac vss vss vss vss vss vdd trimp trimn vbn vdd vss trimdac
 
 * strongarm input gates as load
-xsa outp outn vss vdd vss vss q qb fw fl vdd vss strongarm
+xsa outp outn vss vss vss vdd q qb fw fl opb onb vdd vss strongarm
 
 .control
 set num_threads=1

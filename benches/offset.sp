@@ -41,7 +41,7 @@ vb5 b5 0 0
 xpre c2 c1 outp outn vbpt trimp trimn vdd vss preamp
 xdac b0 b1 b2 b3 b4 b5 trimp trimn vbn vdd vss trimdac
 * the held decision enabled as in a compare period, the flag latches idle
-xsa outp outn clk vdd vss vss q qb fw fl vdd vss strongarm
+xsa outp outn clk vss vss vdd q qb fw fl opb onb vdd vss strongarm
 
 * c·d-like clock, 10 MHz and 50 ns high, rising at 2 ns
 vclk clksrc 0 pulse(0 {vdd} 2n 1n 1n 49n 100n)

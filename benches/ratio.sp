@@ -5,18 +5,10 @@ charge ratio of one slice's integrators and preamp at 50% duty
 vdd vdd 0 {vdd}
 ib vdd ibias 5u
 xbias ibias vbp vbpc vbpt vbn vdd 0 bias
-xbranch vbp vbpc ib vdd branch
-xcapsw ib c1 c2 wunit lunit c1out c2out p s c r cal d er ef rw rl phase compare equalize done held q qb vdd 0 capsw
-
-* the flag current and r timer load the windows and the c2 input as in the quad
+* the whole slice, so the preamp, its latch and the flag compare in r load the integrators
+* as in the quad
+xslice vbp vbpc vbpt p s c r cal d er ef rw rl trimp trimn cmp fw fl vdd 0 slice
 xflagbranch vbp vbpc d rw rl vdd 0 flagbranch
-xtimer ef vbpt phase compare fire outputs equalize done vdd 0 flagtimer
-* the held decision that picks the flag unit, a 0 here
-vq q 0 0
-vqb qb 0 {vdd}
-
-* the preamp is the integrators' real load, switched onto them in c
-xpreamp c2out c1out outp outn vbpt trimp trimn vdd 0 preamp
 xdac 0 0 0 0 0 vdd trimp trimn vbn vdd 0 trimdac
 
 * edge pulses and roles from ideal sources through kit buffers
@@ -46,9 +38,9 @@ xbcal cala 0 0 vdd vdd cal sky130_fd_sc_hd__buf_2
 .control
 set num_threads=1
 tran 20p 740n
-meas tran v1 find v(c1) at=739n
-meas tran v2 find v(c2) at=739n
-meas tran vib_max max v(ib)
+meas tran v1 find v(xslice.c1) at=739n
+meas tran v2 find v(xslice.c2) at=739n
+meas tran vib_max max v(xslice.ib)
 let ratio = v2/v1
 let shift_signed_pct = 100*(v1-v2)/(2*v1)
 let shift_pct = abs(shift_signed_pct)

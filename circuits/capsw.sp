@@ -1,4 +1,4 @@
-.subckt capsw ib c1 c2 wunit lunit c1out c2out p s c r cal d er ef rw rl sa sc se done held q qb vdd vss
+.subckt capsw ib c1 c2 wunit lunit c1out c2out p s c r rb cb cal d er ef rw rl q qb opb onb resolved connect1 vdd vss
 
 * integrating capacitors, c1 two units and c2 one
 * 15.4 um squares near 0.48 pF put v1 at 0.43 V at 10 MHz
@@ -33,14 +33,12 @@ xsw2 ib s2 c2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.4
 * dump switch at minimum width, its charge lands on c1 alone
 xsw0 ib s0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* resets: 1 pF to under 0.1 mV in the reset period needs under 10 kOhm
-* they wait for the flag compares and for the compare switches to open, since c falls as r rises
-* and the preamp inputs would follow the discharge
-* the discharge runs on in p until the pulse that opens c1, so a short r after a long pulse
-* still leaves c1 at 0 V; d rises well ahead of the er that closes s1, and s1b keeps the
-* low time at the end of p, inside the c1 window, out of it
-xearly d p s1b vss vss vdd vdd early sky130_fd_sc_hd__and3b_1
-xclear r ready done early vss vss vdd vdd clear sky130_fd_sc_hd__a31o_1
+* resets: 1 pF to under 0.1 mV before the next window needs under 10 kOhm
+* the discharge runs in p, from the park to the pulse that opens c1, with the compare switches open
+* d rises well ahead of the er that closes s1, and s1 keeps the low time at the end of p,
+* inside the c1 window, out of it; arm keeps the low time between the end of s2 and the
+* role change to c out of it
+xclear connect1 d s1 arm vss vss vdd vdd clear sky130_fd_sc_hd__nor4_1
 xrst1 c1 clear vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xrst2 c2 clear vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
@@ -48,29 +46,21 @@ xrst2 c2 clear vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 p
 xcal c1 cal c2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xcaldummy c1 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* held is r until done first rises in it, so each r makes one flag compare
-* an r that outlasts the next ef would otherwise join the discharged c1 to the preamp inputs for a
-* second compare and leave them parked near 0 V, which moved the next threshold by 0.13% of the period
-xrinv r vss vss vdd vdd rb sky130_fd_sc_hd__inv_1
-xspentb r done spent vss vss vdd vdd spentb sky130_fd_sc_hd__a21oi_1
-xspent spentb rb vss vss vdd vdd spent sky130_fd_sc_hd__nor2_1
-xheld rb spent vss vss vdd vdd held sky130_fd_sc_hd__nor2_1
-
-* compare switches, on only in c
+* compare switches
 * the pair takes equal gate charge on both sides, which c2 would feel twice as much as c1
-* outside c the inputs are shorted and float at about the last compare level, so the pair rests balanced
-* park, the nor of c and its buffered copy, opens the short before the switches close and closes it after they open
-* c1 also joins its input through the flag compare in r, c2 only in c
-xraw held sa c vss vss vdd vdd raw sky130_fd_sc_hd__a21o_1
-xconnect raw vss vss vdd vdd connect sky130_fd_sc_hd__buf_1
-xready raw connect vss vss vdd vdd ready sky130_fd_sc_hd__nor2_1
-* the short also closes at the end of the flag compares with c1 still on its input, so both inputs
-* leave r at v1; parked from the flag compare's imbalance, the floating pair settled near 0.1 V
-* and took 0.4% of threshold from c1 and c2 at the next compare
-xpark r se ready vss vss vdd vdd park sky130_fd_sc_hd__a21o_1
-xconnect2 connect c vss vss vdd vdd connect2 sky130_fd_sc_hd__and2_1
-xswc1a c1 connect c1out vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xswc1b c1 connect c1out vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* outside c and r the inputs are shorted and float at about v1, so the pair rests balanced
+* c2 joins its input in c only, c1 in c and through the whole of r; park opens before either
+* switch closes
+* in r the short closes once the flag decision is taken, with c1 still holding c1out, and the
+* preamp settles there for the rest of r; let go of while it still recovered from the flag
+* compare's overdrive, the floating inputs followed its tail node down to about 30 mV and took
+* 0.3% of threshold from c1 and c2 at the next compare
+xcinv c vss vss vdd vdd cb sky130_fd_sc_hd__inv_1
+xconnect cb vss vss vdd vdd connect2 sky130_fd_sc_hd__inv_1
+xconnect1 cb rb vss vss vdd vdd connect1 sky130_fd_sc_hd__nand2_1
+xpark c connect2 go vss vss vdd vdd park sky130_fd_sc_hd__nor3_1
+xswc1a c1 connect1 c1out vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xswc1b c1 connect1 c1out vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xswc2 c2 connect2 c2out vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * the short, two units on the c1 side and one on the c2 side of a middle node
@@ -95,24 +85,26 @@ xcl lunit vss sky130_fd_pr__cap_mim_m3_1 w=15.4 l=15.4
 * pulse window: w takes rw while s2 is set
 xrailw rw s2 wunit vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* low-time window: armed once s2 is set, opened as the ef that ends s2 opens it, closed by the next er
-* lwin takes s2b, not s2: armb falls as s2 rises, and a gate reading s2 could see both low for a
-* moment, a glitch that at ff_hot dumped the idle rail's charge into lunit as s2 was set (0.16 V)
-xarm er armb vss vss vdd vdd arm sky130_fd_sc_hd__nor2_1
-xarmb s2 arm vss vss vdd vdd armb sky130_fd_sc_hd__nor2_1
-xlwin arm s2b vss vss vdd vdd lwin sky130_fd_sc_hd__and2_1
-xraill rl lwin lunit vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* low-time window: armed while s2 is set, opened as the ef that ends s2 opens it, closed by the next er
+* arm is a dynamic node, set only with er low and cleared by every er
+* the window takes s2b, which falls before s2 rises, so it cannot open as s begins
+xarmp1 armfeed er vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xarmp2 arm s2b armfeed vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xarmn arm er vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xraill1 rl arm lmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xraill2 lmid s2b lunit vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* flag compare in r: one of the two units onto the c2 input while c1 holds the other
-* the held decision picks it, because a 1 has a width over half the period and a 0 a low time
-* over half, so only the other unit can fall short of v1
-* the shared phase line sits on the unit side, so a slice's c2 input meets only its own units
-xcmpw1 wunit sc wmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xcmpw2 wmid qb wsel vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xcmpw3 wsel held c2out vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xcmpl1 lunit sc lmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xcmpl2 lmid q lsel vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xcmpl3 lsel held c2out vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* flag compare in r: the unit that the held decision picks joins the c2 input while c1 holds the other
+* a 1 has a width over half the period and a 0 a low time over half, so only the other unit can
+* fall short of v1
+* go waits for the c2 switch to open and ends as the latch resolves; the device beside c2out
+* is off outside r
+xresolved opb onb vss vss vdd vdd resolved sky130_fd_sc_hd__nand2_1
+xgo rb connect2 resolved vss vss vdd vdd go sky130_fd_sc_hd__nor3_1
+xcmpw1 wunit qb wsel vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcmpw2 wsel go c2out vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcmpl1 lunit q lsel vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcmpl2 lsel go c2out vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * flag resets with c1 and c2
 xrstw wunit clear vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42

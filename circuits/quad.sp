@@ -3,12 +3,11 @@
 + trimp0 trimn0 trimp1 trimn1 trimp2 trimn2 trimp3 trimn3
 + cmp0 cmp1 cmp2 cmp3 fw0 fw1 fw2 fw3 fl0 fl1 fl2 fl3 vdd vss
 
-* the flag current and the r timer serve whichever slice is in s, c or r
+* the flag current serves whichever slice is in s or c
 xflagbranch vbp vbpc d rw rl vdd vss flagbranch
-xtimer ef vbpt sa sc sf eq se done vdd vss flagtimer
 
-xslice0 vbp vbpc vbpt p0 s0 c0 r0 cal d er ef rw rl sa sc sf eq se done trimp0 trimn0 cmp0 fw0 fl0 vdd vss slice
-xslice1 vbp vbpc vbpt p1 s1 c1 r1 cal d er ef rw rl sa sc sf eq se done trimp1 trimn1 cmp1 fw1 fl1 vdd vss slice
-xslice2 vbp vbpc vbpt p2 s2 c2 r2 cal d er ef rw rl sa sc sf eq se done trimp2 trimn2 cmp2 fw2 fl2 vdd vss slice
-xslice3 vbp vbpc vbpt p3 s3 c3 r3 cal d er ef rw rl sa sc sf eq se done trimp3 trimn3 cmp3 fw3 fl3 vdd vss slice
+xslice0 vbp vbpc vbpt p0 s0 c0 r0 cal d er ef rw rl trimp0 trimn0 cmp0 fw0 fl0 vdd vss slice
+xslice1 vbp vbpc vbpt p1 s1 c1 r1 cal d er ef rw rl trimp1 trimn1 cmp1 fw1 fl1 vdd vss slice
+xslice2 vbp vbpc vbpt p2 s2 c2 r2 cal d er ef rw rl trimp2 trimn2 cmp2 fw2 fl2 vdd vss slice
+xslice3 vbp vbpc vbpt p3 s3 c3 r3 cal d er ef rw rl trimp3 trimn3 cmp3 fw3 fl3 vdd vss slice
 .ends

@@ -1,4 +1,4 @@
-.subckt strongarm inp inn clk en r sc q qb fw fl vdd vss
+.subckt strongarm inp inn clk cb r rb q qb fw fl opb onb vdd vss
 
 * clock buffer, the only load that clk sees
 xclkinv clk vss vss vdd vdd clkb sky130_fd_sc_hd__inv_2
@@ -31,39 +31,23 @@ xron on clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 * turned on or off, which moved the threshold with the last decision (see the note on it)
 xbufp op vss vss vdd vdd opb sky130_fd_sc_hd__inv_1
 xbufn on vss vss vdd vdd onb sky130_fd_sc_hd__inv_1
-* second inverters keep the flag latches off op and on
-xposp opb vss vss vdd vdd opf sky130_fd_sc_hd__inv_1
-xposn onb vss vss vdd vdd onf sky130_fd_sc_hd__inv_1
+* the held decision takes only a firing in c, so the flag compare in r never overwrites it
+* cb also blocks the last moments of r, while the latch still holds the flag decision
+xholdq opb cb qb vss vss vdd vdd q sky130_fd_sc_hd__o21ai_1
+xholdqb onb cb q vss vss vdd vdd qb sky130_fd_sc_hd__o21ai_1
 
-* the held decision takes only the compare period's firing, so the flag compares in r never overwrite it
-xgatep opf en vss vss vdd vdd setb sky130_fd_sc_hd__nand2_1
-xgaten onf en vss vss vdd vdd resetb sky130_fd_sc_hd__nand2_1
-xnandq setb qb vss vss vdd vdd q sky130_fd_sc_hd__nand2_1
-xnandqb resetb q vss vss vdd vdd qb sky130_fd_sc_hd__nand2_1
-
-* flag latches, written through a foot that conducts only in the slice's own compare phase
-* the unit that the held decision picks is compared; the other flag is set, since its unit
-* is over half the period
-* weak long inverters, so a stack of three minimum devices overrides them at every corner
-xfwp fw fwb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfwn fw fwb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfwbp fwb fw vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfwbn fwb fw vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfwset fwb opf wfoot vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfwkeep fwb q wfoot vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfwreset fw onf wsel vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfwsel wsel qb wfoot vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xflp fl flb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfln fl flb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xflbp flb fl vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xflbn flb fl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xflset flb opf lfoot vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xflkeep flb qb lfoot vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xflreset fl onf lsel vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xflsel lsel q lfoot vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-xfwfoot1 wfoot r wfoot2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfwfoot2 wfoot2 sc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xflfoot1 lfoot r lfoot2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xflfoot2 lfoot2 sc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* flag latches, dynamic, driven only in r and holding from its end until the next r
+* in r, fw = q + op and fl = qb + op, since the held decision picks the unit and op says
+* that it reached v1
+* the enable devices are shared; the nodes they join are driven alike or only meet while q
+* changes in c, when neither flag is read
+xfen en rb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfwkeep fw qb en vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfwset fw opb en vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xflkeep fl q en vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xflset fl opb en vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfwclear fw qb fsel vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xflclear fl q fsel vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfres fsel opb fen vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfenn fen r vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends

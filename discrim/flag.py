@@ -15,7 +15,8 @@ GUARD = 0.01
 ROLE_NAMES = tuple(f"{role}{index}" for role in "scr" for index in range(SLICES))
 OUTPUT_NAMES = tuple(f"{name}{index}" for name in ("cmp", "fw", "fl") for index in range(SLICES))
 UNIT_NAMES = tuple(f"xquad.xslice{index}.{node}" for index in range(SLICES) for node in ("c1", "wunit", "lunit"))
-WAVE_NAMES = ("src",) + ROLE_NAMES + OUTPUT_NAMES + UNIT_NAMES + ("xquad.sf",)
+CLOCK_NAMES = tuple(f"xquad.xslice{index}.clk" for index in range(SLICES))
+WAVE_NAMES = ("src",) + ROLE_NAMES + OUTPUT_NAMES + UNIT_NAMES + CLOCK_NAMES
 
 
 def pulses(waves, vdd):
@@ -38,9 +39,10 @@ def level(waves, name, instant, vdd):
     return None if UNDECIDED[0] < share < UNDECIDED[1] else int(share > 0.5)
 
 
-def fires(waves, start, stop, vdd):
-    """Rising edges of the timer's fire line between two instants."""
-    return [edge for edge in crossings(waves["time"], waves["xquad.sf"], vdd / 2) if start <= edge < stop]
+def fires(waves, index, start, stop, vdd):
+    """Rising edges of one slice's latch clock between two instants."""
+    clock = waves[f"xquad.xslice{index}.clk"]
+    return [edge for edge in crossings(waves["time"], clock, vdd / 2) if start <= edge < stop]
 
 
 def decisions(waves, per, vdd):
@@ -48,7 +50,8 @@ def decisions(waves, per, vdd):
 
     Pulse n is sampled by the slice in s at its rising edge. Its main decision is
     read at the rising edge of pulse n + 2 and its flags, made in r, at the
-    rising edge of pulse n + 3. The units and c1 are read at the first fire of that r."""
+    rising edge of pulse n + 3. The units and c1 are read as the slice's latch clock
+    first rises in that r."""
     edges = pulses(waves, vdd)
     found = []
     for number, (rise, fall) in enumerate(edges[:-3]):
@@ -59,7 +62,7 @@ def decisions(waves, per, vdd):
         stop = edges[number + 2][1] + per / 4
         if slice_in(waves, "r", (start + stop) / 2, vdd) != sampler:
             raise MeasureError(f"slice {sampler} sampled pulse {number} but is not in r after it")
-        compare_fires = fires(waves, start, stop, vdd)
+        compare_fires = fires(waves, sampler, start, stop, vdd)
         units = {}
         if compare_fires:
             prefix = f"xquad.xslice{sampler}."

@@ -35,6 +35,9 @@ def make_waves(shares=None, flip=(), no_fire=False, low=LOW, high=HIGH):
     # each output changes once per pulse of its slice: main at the next rise, flags at the fire in r
     events = {f"{name}{index}": [] for name in ("cmp", "fw", "fl") for index in range(flag.SLICES)}
     units = {index: [] for index in range(flag.SLICES)}
+    # each slice's latch clock: high from the compare edge to the next fall, and from its fire in r
+    # to the end of r
+    clocks = {index: [] for index in range(flag.SLICES)}
     for number, share in enumerate(shares[:-2]):
         sampler = (number - flagstim.LEAD) % flag.SLICES
         if role(rises[number], sampler) != "s":
@@ -47,15 +50,16 @@ def make_waves(shares=None, flip=(), no_fire=False, low=LOW, high=HIGH):
         events[f"fw{sampler}"].append((fire + 1e-9, low_ok))
         events[f"fl{sampler}"].append((fire + 1e-9, high_ok))
         units[sampler].append((falls[number + 1], fire, V1 * share / low, V1 * (1 - share) / (1 - high)))
+        clocks[sampler].append((rises[number + 1], falls[number + 1]))
+        if not no_fire:
+            clocks[sampler].append((fire, changes[number + 2]))
 
-    fires = [] if no_fire else [fall + FIRE_DELAY for fall in falls]
     stop = (len(shares) + 0.2) * PER
     waves = {name: [] for name in ("time",) + flag.WAVE_NAMES}
     for step in range(int(stop / STEP) + 1):
         instant = step * STEP
         waves["time"].append(instant)
         waves["src"].append(max(trapezoid(instant, rise, fall, RAMP, 0.7 * VDD) for rise, fall in zip(rises, falls)))
-        waves["xquad.sf"].append(max([trapezoid(instant, fire, fire + 2e-9, 0.2e-9, VDD) for fire in fires] or [0.0]))
         for index in range(flag.SLICES):
             now = role(instant, index)
             for name in "scr":
@@ -66,6 +70,7 @@ def make_waves(shares=None, flip=(), no_fire=False, low=LOW, high=HIGH):
             window = [(vw, vl) for start, fire, vw, vl in units[index] if start <= instant <= fire + 3e-9]
             vw, vl = window[-1] if window else (0.0, 0.0)
             prefix = f"xquad.xslice{index}."
+            waves[prefix + "clk"].append(max([trapezoid(instant, start, stop, 0.2e-9, VDD) for start, stop in clocks[index]] or [0.0]))
             waves[prefix + "c1"].append(V1)
             waves[prefix + "wunit"].append(vw)
             waves[prefix + "lunit"].append(vl)
