@@ -1,4 +1,4 @@
-.subckt capsw ib c1 c2 wunit lunit c1out c2out p s c r rb cb cal d er ef rw rl q qb opb onb resolved connect1 vdd vss
+.subckt capsw ib c1 c2 wunit lunit c1out c2out p s c r rb cb cal d er ef rw rl q qb opb onb resolved fireb connect1 vdd vss
 
 * integrating capacitors, c1 two units and c2 one
 * 15.4 um squares near 0.48 pF put v1 at 0.43 V at 10 MHz
@@ -34,11 +34,22 @@ xsw2 ib s2 c2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.4
 xsw0 ib s0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * resets: 1 pF to under 0.1 mV before the next window needs under 10 kOhm
-* the discharge runs in p, from the park to the pulse that opens c1, with the compare switches open
-* d rises well ahead of the er that closes s1, and s1 keeps the low time at the end of p,
-* inside the c1 window, out of it; arm keeps the low time between the end of s2 and the
-* role change to c out of it
-xclear connect1 d s1 arm vss vss vdd vdd clear sky130_fd_sc_hd__nor4_1
+* the discharge runs from the fall of d after the flag compare, through the end of r and on in p
+* until the pulse that opens c1, so it always has a whole low time
+* s1 keeps the low time at the end of p, inside the c1 window, out of it, and arm the low time
+* between the end of s2 and the role change to c; er covers both handovers, since at ff_hot er
+* led d by 0.15 ns and the glitch between s1 and s2 took 80 mV from c1
+* hand-written nor of five, the pull-down fast so the discharge ends before a window opens
+xclearp1 clear1 arm vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclearp2 clear2 er clear1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclearp3 clear3 s1 clear2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclearp4 clear4 d clear3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclearp5 clear connect1 clear4 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclearn1 clear arm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xclearn2 clear er vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xclearn3 clear s1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xclearn4 clear d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xclearn5 clear connect1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xrst1 c1 clear vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xrst2 c2 clear vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
@@ -51,13 +62,14 @@ xcaldummy c1 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122
 * outside c and r the inputs are shorted and float at about v1, so the pair rests balanced
 * c2 joins its input in c only, c1 in c and through the whole of r; park opens before either
 * switch closes
-* in r the short closes once the flag decision is taken, with c1 still holding c1out, and the
-* preamp settles there for the rest of r; let go of while it still recovered from the flag
-* compare's overdrive, the floating inputs followed its tail node down to about 30 mV and took
-* 0.3% of threshold from c1 and c2 at the next compare
+* in r the short closes once the flag decision is taken, with c1 still holding c1out, and c1
+* lets go only as d falls after the firing, when the preamp has settled; let go of while it still
+* recovered from the flag compare's overdrive, the floating inputs followed its tail node down to
+* about 30 mV and took 0.3% of threshold from c1 and c2 at the next compare
 xcinv c vss vss vdd vdd cb sky130_fd_sc_hd__inv_1
 xconnect cb vss vss vdd vdd connect2 sky130_fd_sc_hd__inv_1
-xconnect1 cb rb vss vss vdd vdd connect1 sky130_fd_sc_hd__nand2_1
+xfired d fireb r vss vss vdd vdd unfired sky130_fd_sc_hd__o21ai_1
+xconnect1 cb unfired vss vss vdd vdd connect1 sky130_fd_sc_hd__nand2_1
 xpark c connect2 go vss vss vdd vdd park sky130_fd_sc_hd__nor3_1
 xswc1a c1 connect1 c1out vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xswc1b c1 connect1 c1out vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -91,6 +103,9 @@ xrailw rw s2 wunit vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 p
 xarmp1 armfeed er vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xarmp2 arm s2b armfeed vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xarmn arm er vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* held low through the discharge, whose rise otherwise lifted it to 0.63 V at ff_hot, half opened
+* the idle window and took up to 9% of the low-time unit's charge from the slice in c
+xarmclear arm clear vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xraill1 rl arm lmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xraill2 lmid s2b lunit vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 

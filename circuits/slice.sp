@@ -1,7 +1,7 @@
 .subckt slice vbp vbpc vbpt p s c r cal d er ef rw rl trimp trimn cmp fw fl vdd vss
 
 xbranch vbp vbpc ib vdd branch
-xcapsw ib c1 c2 wunit lunit c1out c2out p s c r rb cb cal d er ef rw rl cmp cmpb opb onb resolved connect1 vdd vss capsw
+xcapsw ib c1 c2 wunit lunit c1out c2out p s c r rb cb cal d er ef rw rl cmp cmpb opb onb resolved fireb connect1 vdd vss capsw
 
 * c2 on the positive input, so a long pulse reads 1
 xpreamp c2out c1out outp outn vbpt trimp trimn vdd vss preamp
