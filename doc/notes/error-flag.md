@@ -74,7 +74,7 @@ The steered branch alone, on the cut of b70abb0 (commit 1d681be of the branch fl
 
 It takes the flag's share of the quad bench's supply current at 9 MHz and tt from 23.3 to 14.9 uA. The ripple on vbpc in the ratio deck fell from 60.7 to 8.4 mV. The flag bench on that branch runs at a truncation tolerance of 1 instead of 3 (commit 1096d82), because at 3 several latches flipped in one step as the old timer's first stage snapped, with no input to drive them.
 
-On e56d46c at tt, the flag bench (`signoff sim signoff/quad.toml flag --corner tt --schematic --samples 0`) gave no wrong flag in 64 and no main error, with width thresholds of 24.62 to 25.27% and low-time thresholds of 74.81 to 75.08%. The quad bench gave a boundary shift of 0.114% at 9 MHz and 0.139% at 11 MHz with no bit error, in 254 s of CPU time for its two runs against 193 s for the quad without the flag (run earlier the same day, not side by side). ss_cold and ff_hot have not been run on e56d46c.
+On e56d46c at tt, the flag bench (`signoff sim signoff/quad.toml flag --corner tt --schematic --samples 0`) gave no wrong flag in 64 and no main error, with width thresholds of 24.62 to 25.27% and low-time thresholds of 74.81 to 75.08%. The quad bench gave a boundary shift of 0.114% at 9 MHz and 0.139% at 11 MHz with no bit error, in 254 s of CPU time for its two runs against 193 s for the quad without the flag (run earlier the same day, not side by side). ss_cold and ff_hot have not been run on e56d46c. The branch flag-lean went on after the sequence that e56d46c joins, with a change to the discharge (commit 903eb28) whose message records that it mends a loss of charge on the low-time unit and a glitch at the hand-over at ff_hot, so e56d46c is not expected to hold at ff_hot.
 
 The decoder of e56d46c was run on the schematic at tt and 10 MHz with `signoff sim signoff/discriminator.toml decode --corner tt --samples 0 --schematic --at freq=10e6`, beside the same command on d665103 (the decoder without the flag) on the same machine at the same time:
 
