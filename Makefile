@@ -16,11 +16,19 @@ stimulus: build/stim/decode_input.sp
 build/stim/decode_input.sp: discrim/stimulus.py
 	$(PYTHON) -m discrim.stimulus --out $@
 
-rtl: build/rtl/controller_cosim.vvp build/rtl/controller_cells.sp
+rtl: build/rtl/controller_cosim.vvp build/rtl/controller_cells.sp build/rtl/calibration_cosim.vvp build/rtl/controller_calibration.sp
 
 build/rtl/controller_cosim.vvp: rtl/controller.sv rtl/controller_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ rtl/controller.sv rtl/controller_cosim.sv
+
+# the calibration bench runs its input logic in the controller's Icarus simulation
+build/rtl/calibration_cosim.vvp: rtl/controller.sv rtl/controller_cosim.sv benches/calibration_input.sv benches/calibration_cosim.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $^
+
+build/rtl/controller_calibration.sp: circuits/controller.sp scripts/calibration_controller.py
+	$(PYTHON) scripts/calibration_controller.py --output $@
 
 test: pytest logic-test signoff
 

@@ -7,4 +7,5 @@ decode: reset, calibration and the 32-bit pattern through the whole decoder
 
 .include $ROOT/circuits/controller.sp
 .include $ROOT/benches/decoder_tb.sp
+.include $ROOT/benches/decode_run.sp
 .end

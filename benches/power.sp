@@ -9,6 +9,7 @@ power: whole decoder with the controller as kit cells, after calibration
 
 .include $ROOT/build/rtl/controller_cells.sp
 .include $ROOT/benches/decoder_tb.sp
+.include $ROOT/benches/decode_run.sp
 
 * the decoder's controller slot, filled by the synthesised kit cells
 * the delay parameter belongs to the co-simulated view and has no meaning here

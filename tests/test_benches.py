@@ -5,6 +5,7 @@ from pathlib import Path
 import pytest
 
 from discrim import resolution
+from scripts import calibration_controller
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH_NETS = {"vss": "0"}
@@ -97,7 +98,7 @@ def test_decoder_has_every_block():
     assert set(decoder_blocks()) == {"xinput", "xbias", "xquad", "xdac0", "xdac1", "xdac2", "xdac3", "xcontrol", "xstrobe"}
 
 
-@pytest.mark.parametrize("deck", ["decode.sp", "power.sp"])
+@pytest.mark.parametrize("deck", ["decode.sp", "power.sp", "calibration.sp"])
 def test_bench_instantiates_the_decoder_blocks(deck):
     check_against_decoder(top_instances(expand(ROOT / "benches" / deck)))
 
@@ -200,3 +201,22 @@ def test_swapped_cosim_bits_are_caught():
     wrapper = (ROOT / "rtl" / "controller_cosim.sv").read_text().replace("out_codes[26]", "out_codes[27]")
     with pytest.raises(AssertionError):
         check_cosim_lists((ROOT / "circuits" / "controller.sp").read_text(), wrapper)
+
+
+def test_calibration_view_changes_only_the_cosimulation():
+    product = (ROOT / "circuits" / "controller.sp").read_text()
+    view = calibration_controller.calibration_view(product)
+    added = [line for line in view.splitlines() if line not in product.splitlines()]
+    removed = [line for line in product.splitlines() if line not in view.splitlines()]
+    assert len(removed) == 3
+    assert any("calibration_cosim.vvp" in line for line in added)
+    assert any(line.startswith("alogic [tick_d fl3_d ") for line in added)
+    assert any(" p0_q src_q err_q" in line for line in added)
+    assert any(line.startswith("asrc [src_q] [src] ") for line in added)
+    assert view.rstrip().endswith(".ends controller")
+
+
+def test_calibration_view_refuses_a_changed_controller():
+    product = (ROOT / "circuits" / "controller.sp").read_text()
+    with pytest.raises(ValueError, match="p0_q err_q"):
+        calibration_controller.calibration_view(product.replace(" p0_q err_q", " p0_q  err_q"))
