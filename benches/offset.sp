@@ -86,8 +86,9 @@ alter vcm dc = $&vcm_v
 
 * every code goes through the one setter below, and every decision through the one transient
 * phase 0 sweeps the 64 codes at dc with the servo closed
-* phase 1 is the controller's search from the msb with the inputs shorted
-* phase 2 bisects the threshold at the code that the search ends on
+* phase 1 is the controller's search from the msb with the inputs shorted, five steps on bits 5 to 1
+* phase 2 starts from its code with bit 0 set, as the controller leaves it
+* phase 2 then bisects the threshold at that code
 * a decision is one clock edge from the operating point, read 10 ns after clk rises
 while phase < 3
   if phase eq 0
@@ -96,11 +97,12 @@ while phase < 3
   end
   if phase eq 1
     alter eservo gain = 0
-    let steps = 6
+    let steps = 5
     let code = 0
     let mid = 0
   end
   if phase eq 2
+    let code = code + 1
     let steps = 9
     let lo = -0.008
     let hi = 0.008

@@ -39,19 +39,21 @@ xclear r park vss vss vdd vdd clear sky130_fd_sc_hd__and2_1
 xrst1 c1 clear vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xrst2 c2 clear vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* calibration join, with an off twin so c1 carries two of its junctions
-xcal c1 cal c2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xcaldummy c1 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
 * compare switches, on only in c
 * the pair takes equal gate charge on both sides, which c2 would feel twice as much as c1
 * outside c the inputs are shorted and float at about the last compare level, so the pair rests balanced
-* park, the nor of c and its buffered copy, opens the short before the switches close and closes it after they open
+* park, the nor of c and both switch gates, opens the short before the switches close and closes it
+* after they open; the c2 gate comes one gate later than connect
 xconnect c vss vss vdd vdd connect sky130_fd_sc_hd__buf_1
-xpark c connect vss vss vdd vdd park sky130_fd_sc_hd__nor2_1
+xpark c connect connect2 vss vss vdd vdd park sky130_fd_sc_hd__nor3_1
 xswc1a c1 connect c1out vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xswc1b c1 connect c1out vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xswc2 c2 connect c2out vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xswc2 c2 connect2 c2out vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* calibration: c2out stays off c2 and follows c1out, so both inputs sit on c1 at v1, the common
+* mode of every compare whatever the data's width; the offset moves with the common mode
+xconnect2 cal connect vss vss vdd vdd connect2 sky130_fd_sc_hd__and2b_1
+xcalshort c1out cal c2out vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * the short, two units on the c1 side and one on the c2 side of a middle node
 * a single device would leave equal charge on both inputs as it opens, which c2 feels twice as much

@@ -17,6 +17,12 @@ xinn outp inn cs cs sky130_fd_pr__pfet_01v8_lvt w=4 l=0.7 ad=1.16 as=1.16 pd=8.5
 xdiode outn outn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmirror outp outn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+* about 30 fF on outp, the load row's end device with its gate on outp
+* the latch's tail step pushes equal charge into both outputs, and outn carries the mirror's two
+* gates, so a bare outp took a larger step, an offset of about 10 mV at ff_hot that used up trim range
+* outp settles about three times slower for it, but the inputs rest balanced until the compare
+xcapp vss outp vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * trim entry
 * the dac sinks current, so trimp joins the diode node, where less current lifts outp
 * the always-on pass devices give the trim ports nets of their own

@@ -25,6 +25,7 @@ CELL_PINS = {
                       "Y": (1.23, 1.30)}),
     "nor3_2": (3.68, {"A": (0.55, 1.18), "B": (1.66, 1.18), "C": (2.67, 1.18), "Y": (3.365, 1.18)}),
     "buf_1": (1.38, {"A": (0.275, 1.17), "X": (1.205, 1.16)}),
+    "and2b_1": (2.76, {"A_N": (0.295, 1.19), "B": (1.83, 1.80), "X": (2.5675, 1.18)}),
     "inv_1": (1.38, {"A": (0.47, 1.20), "Y": (0.935, 1.20)}),
     "inv_2": (1.38, {"A": (0.27, 1.20), "Y": (0.73, 1.20)}),
     "nand2_1": (1.38, {"A": (1.15, 1.20), "B": (0.215, 1.20), "Y": (0.685, 1.20)}),
@@ -37,8 +38,9 @@ RISER_PITCH = 0.8
 PIN_PITCH = 0.44
 
 # c2's share of the branch node's wire, run on past the replica drains; about 0.15 fF a micron,
-# cut from 46 to 16 um once the faster s1 and s2 edges left the boundary about 0.35% high at ff_hot and ss_cold
-REPLICA = 16.0
+# a length that sets the constant part of the 50% boundary on the extracted quad (see the notes
+# on the boundary shift and on the comparator offset after calibration)
+REPLICA = 34.0
 
 
 def snap(value):
@@ -279,10 +281,11 @@ def build_slice(kit):
     switches = MosRow("n", "vss")
     for d, g, s, w in (
             ("ib", "s0", "vss", 0.42), ("ib", "s1", "c1", 0.84), ("ib", "s2", "c2", 0.42),
-            ("c1", "cal", "c2", 0.42), ("c1", "clear", "vss", 0.84), ("c1", "vss", "vss", 0.42),
+            ("c1", "clear", "vss", 0.84),
             ("c1", "connect", "c1out", 0.42), ("c1", "connect", "c1out", 0.42),
             ("c1out", "park", "middle", 0.42), ("c1out", "park", "middle", 0.42),
-            ("c2out", "park", "middle", 0.42), ("c2", "connect", "c2out", 0.42),
+            ("c2out", "park", "middle", 0.42), ("c1out", "cal", "c2out", 0.42),
+            ("c2", "connect2", "c2out", 0.42),
             ("c2", "clear", "vss", 0.42), ("c2", "vss", "vss", 0.84)):
         switches.mos(d, g, s, w, 0.15)
 
@@ -299,7 +302,8 @@ def build_slice(kit):
     window.place("nor3_1", A="s1", B="s2", C="ers", Y="s0")
     window.place("and2_1", A="r", B="park", X="clear")
     window.place("buf_1", A="c", X="connect")
-    window.place("nor2_1", A="c", B="connect", Y="park")
+    window.place("and2b_1", A_N="cal", B="connect", X="connect2")
+    window.place("nor3_1", A="c", B="connect", C="connect2", Y="park")
     window.place("tapvpwrvgnd_1")
 
     # comparator rows mirrored about one axis, the c2out side to the left
@@ -316,14 +320,15 @@ def build_slice(kit):
         pair.mos("outp", "c1out", "cs", 2.0, 0.7, lvt=True, flip=flip)
     pair.mos("cs", "cs", "cs", 2.0, 0.7, lvt=True, flip=True)
 
-    # load gates all on the diode node outn, so only the drains mirror
+    # load gates on the diode node outn, so only the drains mirror, and the end device's gate on
+    # outp as its capacitor
     load = MosRow("n", "vss")
     load.mos("outn", "vdd", "trimp", 0.42, 0.15)
     load.mos("vss", "vss", "vss", 2.0, 2.0)
     for flip in (False, True):
         load.mos("outn", "outn", "vss", 2.0, 2.0, flip=flip)
         load.mos("outp", "outn", "vss", 2.0, 2.0, flip=flip)
-    load.mos("vss", "vss", "vss", 2.0, 2.0, flip=True)
+    load.mos("vss", "outp", "vss", 2.0, 2.0, flip=True)
     load.mos("outp", "vdd", "trimn", 0.42, 0.15, flip=True)
 
     # strongarm with the cross-coupled pairs at the axis and the tail halves outside
@@ -385,7 +390,9 @@ def build_slice(kit):
 TOP_PORTS = ["vdd", "vss", "vbp", "vbpc", "vbpt", "p", "s", "c", "r", "cal", "d", "er", "ef"]
 BOTTOM_PORTS = ["trimp", "trimn", "cmp"]
 PLATE_NETS = ["c1", "c2"]
-RIGHT_RISERS = ["vdd", "vss", "ib"]
+# the preamp tail bias rides between the supplies, since d rises just before every compare and
+# a riser beside it coupled about 28 fF into vbpt, which cut the tails and moved the preamp inputs
+RIGHT_RISERS = ["vdd", "vbpt", "vss", "ib"]
 
 # comparator risers mirrored about the axis, beside their pins
 # c1out and c2out are placed instead for the charge their tracks take from connect and park

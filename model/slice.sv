@@ -48,7 +48,6 @@ module slice #(
     logic    c1_open;
     logic    c2_open;
     logic    l_open;
-    logic    c1_joined;
 
     initial begin
         string name;
@@ -99,7 +98,6 @@ module slice #(
         c1_open = 1'b0;
         c2_open = 1'b0;
         l_open = 1'b0;
-        c1_joined = 1'b0;
     end
 
     // zero trim current lies halfway between codes 31 and 32, as in the offset bench
@@ -118,23 +116,16 @@ module slice #(
             c1_open = 1'b1;
         end else if (s) begin
             v1 = c1_open ? slope_v_per_us * ($realtime - c1_start) / 1000.0 : 0.0;
-            c1_joined = cal;
             c1_open = 1'b0;
             c2_start = $realtime;
             c2_open = 1'b1;
         end
     end
 
-    // While cal is closed C1 and C2 are one node. A C2 window that follows a
-    // joined C1 window with cal open starts from V1, as the hand-over slice would.
     // The W window is the C2 window, and the L window opens as it closes.
     always @(posedge ef)
         if (s && c2_open) begin
-            if (cal)
-                v2 = v1;
-            else
-                v2 = (c1_joined ? v1 : 0.0)
-                     + slope_v_per_us * ($realtime - c2_start) / 1000.0 / c2_over_c1;
+            v2 = slope_v_per_us * ($realtime - c2_start) / 1000.0 / c2_over_c1;
             v_w = slope_v_per_us * ($realtime - c2_start) / 1000.0 / flag_share;
             c2_open = 1'b0;
             l_start = $realtime;
@@ -142,9 +133,10 @@ module slice #(
         end
 
     // C: comparator, fired by c and d
+    // while cal is high both of its inputs sit on C1, so only the offset decides
     always @(posedge d)
         if (c) begin
-            x_mv = 1000.0 * (v2 - v1) + residual_mv
+            x_mv = 1000.0 * (cal ? 0.0 : v2 - v1) + residual_mv
                    + noise_mv * $dist_normal(noise_state, 0, 1000000) / 1.0e6;
             cmp = x_mv > 0.0;
         end

@@ -49,11 +49,10 @@ module controller (
     assign p_next = resetting & {p[2:0], 1'b1};
     assign resetting_next = comparing | (resetting & ~p_next);
 
-    // The slice leaving P as cal opens began its C1 window with C1 and C2
-    // joined, so its C2 would start near a third of V1. It is shown R in place
-    // of S, and of C one period later, so its capacitors stay discharged and
-    // its preamp inputs keep the level of its last calibration compare. Its
-    // decision is dropped as before.
+    // The slice leaving P as cal opens entered P with cal closed, so its
+    // decision is dropped. It is shown R in place of S, and of C one period
+    // later, so its capacitors stay discharged and its preamp inputs keep the
+    // level of its last calibration compare.
     assign handover = p & {4{cal & ~cal_next}};
 
     always_ff @(posedge ef or negedge rst_sync_n)
@@ -78,29 +77,40 @@ module controller (
         end
 
     // successive approximation, one search per slice
+    // Each slice's first compare after release is not used: its preamp inputs
+    // come to it from the level they held through reset, which shares onto C1
+    // and sets that compare about 20 mV below the common mode of the rest. Five
+    // decisions then set bits 5 to 1, and the last step leaves bit 0 set, half
+    // a step of the search, which centres the residual.
     logic [5:0] trim [4];
     logic [5:0] test [4];
     logic [5:0] test_next [4];
+    logic [3:0] primed;
+    logic [3:0] searching;
     logic [3:0] done_next;
+
+    assign searching = {4{cal}} & comparing & primed;
 
     always_comb begin
         for (int j = 0; j < 4; j++) begin
-            test_next[j] = (cal && comparing[j]) ? test[j] >> 1 : test[j];
-            done_next[j] = test_next[j] == 6'b000000;
+            test_next[j] = searching[j] ? test[j] >> 1 : test[j];
+            done_next[j] = test_next[j] == 6'b000001;
         end
         cal_next = cal & ~(&done_next);
     end
 
     always_ff @(posedge ef or negedge rst_sync_n)
         if (!rst_sync_n) begin
+            primed <= 4'b0000;
             for (int j = 0; j < 4; j++) begin
                 trim[j] <= 6'b100000;
                 test[j] <= 6'b100000;
             end
         end else begin
+            primed <= primed | comparing;
             for (int j = 0; j < 4; j++) begin
                 test[j] <= test_next[j];
-                if (cal && comparing[j])
+                if (searching[j])
                     trim[j] <= (trim[j] & ~(cmp[j] ? test[j] : 6'b000000)) | (test[j] >> 1);
             end
         end

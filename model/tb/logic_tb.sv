@@ -9,8 +9,9 @@ module logic_tb;
     localparam int SYNC_EDGES = 2;
     localparam int TRIM_BITS = 6;
 
-    // slice j decides at edges SYNC_EDGES + 4 + j + 4i, and cal opens with the last decision of slice 3
-    localparam int CAL_OPEN_EDGE = SYNC_EDGES + 4 + 3 + 4 * (TRIM_BITS - 1);
+    // slice j's first compare, at edge SYNC_EDGES + 4 + j, is not used, and it decides bits 5 to 1
+    // at edges SYNC_EDGES + 8 + j + 4i; cal opens with the last decision of slice 3
+    localparam int CAL_OPEN_EDGE = SYNC_EDGES + 8 + 3 + 4 * (TRIM_BITS - 2);
     localparam int FIRST_BIT_EDGE = CAL_OPEN_EDGE + 4;
 
     localparam real SETUP_NS = 30.0;
@@ -131,21 +132,22 @@ module logic_tb;
     endfunction
 
     // calibration codes
-    // The search keeps the highest code that still decides 0, so inside the
-    // DAC range the residual lies in (-lsb, 0]. Outside it the code saturates.
+    // The search tests even codes and keeps the highest that still decides 0,
+    // then leaves bit 0 set, so inside its range the residual lies in
+    // (-lsb, lsb]. Outside it the code saturates at 1 or 63.
     task automatic check_code(input int j);
         real offset, lsb, residual;
         offset = offset_of(j);
         lsb = lsb_of(j);
         residual = offset + lsb * ($itor(trim[j]) - 31.5);
         if (offset - 31.5 * lsb > 0.0)
-            check(trim[j] == 6'd0,
-                  $sformatf("slice %0d code %0d, offset %.3f mV above the range needs 0", j, trim[j], offset));
-        else if (offset + 31.5 * lsb <= 0.0)
+            check(trim[j] == 6'd1,
+                  $sformatf("slice %0d code %0d, offset %.3f mV above the range needs 1", j, trim[j], offset));
+        else if (offset + 30.5 * lsb <= 0.0)
             check(trim[j] == 6'd63,
                   $sformatf("slice %0d code %0d, offset %.3f mV below the range needs 63", j, trim[j], offset));
         else
-            check(residual <= 1.0e-6 && residual > -lsb + 1.0e-6,
+            check(trim[j][0] && residual <= lsb + 1.0e-6 && residual > -lsb + 1.0e-6,
                   $sformatf("slice %0d code %0d leaves %.3f mV of %.3f mV offset (lsb %.3f mV)",
                             j, trim[j], residual, offset, lsb));
     endtask

@@ -6,6 +6,7 @@ module controller_tb;
     localparam logic [31:0] OUT_OF_RANGE = 32'h8C01_2048;
     localparam int SYNC_EDGES = 2;
     localparam int TRIM_BITS = 6;
+    // one rotation for the unused first compares, then one for each of bits 5 to 1
     localparam int CAL_OPEN_EDGE = SYNC_EDGES + 4 * TRIM_BITS + 3;
     localparam int FIRST_BIT_EDGE = CAL_OPEN_EDGE + 4;
     localparam int LATENCY = 3;
@@ -65,9 +66,9 @@ module controller_tb;
     // comparator stand-in
     // Decisions follow what the slice integrated: an offset search while cal
     // was closed over P and S, the input bit of its S period once cal was open,
-    // and a 1 when cal opened between P and S (C1 and C2 were joined for part
-    // of the C1 window). The slice held in R at the hand-over never compares,
-    // so its latch keeps the last decision.
+    // and a 1 when cal opened between P and S, a decision that the controller
+    // must drop. The slice held in R at the hand-over never compares, so its
+    // latch keeps the last decision.
     // The flags are set halfway through R from the pulse of the S period,
     // calibration included: a short 0 clears fw and a long 1 clears fl.
     int         offset [4];
@@ -179,7 +180,7 @@ module controller_tb;
                           $sformatf("slice %0d reached C through P and S", j));
                 if (s[j])
                     check(cal || !cal_in_p[j],
-                          $sformatf("slice %0d samples into an open C2 after a joined C1 window", j));
+                          $sformatf("slice %0d in S with cal open after a P with cal closed", j));
             end
             if (n == CAL_OPEN_EDGE)
                 check($onehot(p) && s == 4'b0000 && $onehot(c) && $countones(r) == 2,
@@ -192,12 +193,11 @@ module controller_tb;
                       $sformatf("one slice in each role after edge %0d", n));
 
             for (int j = 0; j < 4; j++)
-                for (int i = 0; i < TRIM_BITS; i++)
-                    if (n == SYNC_EDGES + 4 + j + 4 * i) begin
+                for (int i = 0; i < TRIM_BITS - 1; i++)
+                    if (n == SYNC_EDGES + 8 + j + 4 * i) begin
                         if (expected_trim[j] > offset[j])
                             expected_trim[j][TRIM_BITS - 1 - i] = 1'b0;
-                        if (i < TRIM_BITS - 1)
-                            expected_trim[j][TRIM_BITS - 2 - i] = 1'b1;
+                        expected_trim[j][TRIM_BITS - 2 - i] = 1'b1;
                     end
             for (int j = 0; j < 4; j++)
                 check(trim_of(j) == expected_trim[j],
@@ -207,8 +207,8 @@ module controller_tb;
             check(cal == (n < CAL_OPEN_EDGE), $sformatf("cal after edge %0d", n));
             if (n == CAL_OPEN_EDGE)
                 for (int j = 0; j < 4; j++)
-                    check(trim_of(j) == offset[j],
-                          $sformatf("slice %0d converged to %0d (offset %0d)",
+                    check(trim_of(j) == (offset[j] | 1),
+                          $sformatf("slice %0d converged to %0d (offset %0d, bit 0 left set)",
                                     j, trim_of(j), offset[j]));
 
             check(valid == (n >= FIRST_BIT_EDGE), $sformatf("valid after edge %0d", n));

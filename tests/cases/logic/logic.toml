@@ -1,6 +1,6 @@
 # The code checks of the logic bench need a noiseless comparator, so noise_mv
-# stays at 0. lsb_mv is the trim step at tt, which puts the DAC range at
-# -25.2 to +25.2 mV.
+# stays at 0. lsb_mv is the trim step at tt, which puts the range of the
+# search, whose codes end with bit 0 set, at -24.4 to +25.2 mV.
 frequencies_hz = [9e6, 11e6]
 alpha_pct = 4
 reset_offsets = "mixed_signs"

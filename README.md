@@ -2,7 +2,7 @@
 
 suipwm-discriminator is a self-calibrating PWM data discriminator in SKY130 for the implanted receiver of an inductively powered neurostimulator. It takes the envelope detector's pulse stream at 9 to 11 MHz and recovers one bit per period from the pulse width alone, with no clock, no reference level and no filter. A pulse longer than half the preceding period is a 1.
 
-Each bit is decided by double integration. A cascoded PMOS branch charges C1 over a whole input period (rising edge to rising edge) and then C2 = C1/2 over the next pulse. C2 ends above C1 exactly when that pulse is longer than half the period, so the 50% boundary comes from a capacitor ratio and a time ratio. Four slices rotate through precharge, sampling, comparison and reset, so a bit leaves the decoder every period. After reset a controller joins C1 and C2 in every slice and runs a successive-approximation search on each comparator's 6-bit trim (seven thermometer segments over three binary bits) before it releases data.
+Each bit is decided by double integration. A cascoded PMOS branch charges C1 over a whole input period (rising edge to rising edge) and then C2 = C1/2 over the next pulse. C2 ends above C1 exactly when that pulse is longer than half the period, so the 50% boundary comes from a capacitor ratio and a time ratio. Four slices rotate through precharge, sampling, comparison and reset, so a bit leaves the decoder every period. After reset a controller puts both comparator inputs of every slice on C1, at the common mode of every compare, and runs a successive-approximation search on each comparator's 6-bit trim (seven thermometer segments over three binary bits) before it releases data. Each slice's first compare after release is not used, five decisions set bits 5 to 1, and bit 0 is left set, which centres the residual within one code.
 
 ```
            +--------------+  d, er, ef       +------------------ quad -------------------+

@@ -12,7 +12,7 @@ The controller sequences the four slices of the quad and runs their offset calib
 | fw[3:0] | in | width flag of each slice, 1 when the pulse was longer than a quarter of its period |
 | fl[3:0] | in | low-time flag of each slice, 1 when the low time after the pulse was longer than a quarter of the period |
 | p[3:0], s[3:0], c[3:0], r[3:0] | out | one-hot role of each slice (precharge, sampling, comparison, reset) |
-| cal | out | joins C1 and C2 in every slice while the offsets are searched |
+| cal | out | puts both comparator inputs of every slice on C1 while the offsets are searched, and moves each trim DAC's half unit across as it opens |
 | trim0 to trim3 [5:0] | out | offset-binary trim code of each slice's DAC |
 | data | out | decoded bit, changes only on ef |
 | valid | out | high from the first decoded bit until the next reset |
@@ -29,7 +29,8 @@ Every role output and cal is driven directly by its own flip-flop. The window la
 | s, r | 4 each | 0000, 1111 | sampling and reset roles as the slices see them |
 | cal | 1 | 1 | calibration switch |
 | trim[j] | 6 each | 100000 | trim code of slice j |
-| test[j] | 6 each | 100000 | bit under test of slice j, one-hot, 000000 when its search is done |
+| test[j] | 6 each | 100000 | bit under test of slice j, one-hot, 000001 when its search is done |
+| primed | 4 | 0000 | slice j has made its first compare since release |
 | clean | 4 | 0000 | slice j entered P with cal open |
 | pending | 4 | 0000 | slice whose decision was read at the last edge and is used |
 | pending_bit | 1 | 0 | decision read at the last edge |
@@ -41,9 +42,9 @@ Every register except reset_sync is reset by the synchronised reset, which is as
 
 While rst_n is low every slice is held in R, cal is 1, each trim code is 100000, and data, valid and err are 0. The reset is asserted asynchronously and released through a two-stage synchroniser clocked by ef. At the first ef after the synchronised release slice 0 enters P, and slices 1, 2 and 3 follow at the next three edges. Each slice then steps through P, S, C and R on every ef, so from the edge at which slice 3 enters P exactly one slice holds each role.
 
-At every ef the decision of the slice that was in C up to that edge is read. During calibration each slice runs its own successive-approximation search from the MSB. The bit under test is already set. A decision of 1 clears it and a decision of 0 keeps it, and the next lower bit is then set for test. A higher code moves the slice's decision toward 1. After the sixth decision of slice 3 cal opens at the same edge.
+At every ef the decision of the slice that was in C up to that edge is read. During calibration each slice runs its own successive-approximation search from the MSB. Its first compare after release is not used, because its preamp inputs come to it from the level they held through reset, and their charge sets that compare about 20 mV below the common mode of every later one. The bit under test is already set. A decision of 1 clears it and a decision of 0 keeps it, and the next lower bit is then set for test. A higher code moves the slice's decision toward 1. Five decisions set bits 5 to 1, and the last of them leaves bit 0 set, so the code ends half a step of the search above the highest even code that still decided 0, which centres the residual. After the fifth decision of slice 3 cal opens at the same edge.
 
-The slice that leaves P at that edge began its C1 window with C1 and C2 joined, so its C2 would start its own window near a third of V1 and end near 1.33·V1. That slice is shown R instead of S for one period, which discharges both capacitors and holds both window latches reset. Its rotation goes on unchanged, so it reaches C at the next edge (its decision is dropped) and P three edges later, and every other slice keeps its role. In that one period no slice is in S and two are in R.
+The slice that leaves P at that edge entered P with cal closed, so its decision is dropped. That slice is shown R instead of S for one period, which discharges both capacitors and holds both window latches reset. Its rotation goes on unchanged, so it reaches C at the next edge (its decision is dropped) and P three edges later, and every other slice keeps its role. In that one period no slice is in S and two are in R.
 
 A decision is used for data only when its slice entered P with cal already open. The decisions of the two slices whose P or S overlapped cal are dropped. A used decision is read at the ef that ends its slice's C period and is held in pending_bit for one period. At the next ef, which ends the slice's R period, it goes to data and err is set from the same slice's flags. valid rises with the first such output, and from then on data and err change once per period.
 
@@ -51,7 +52,8 @@ A decision is used for data only when its slice entered P with cal already open.
 |---|---|
 | 1, 2 | reset synchroniser |
 | 3 to 6 | slices 0 to 3 enter P |
-| 6 to 29 | calibration decisions, slice j at edges 6 + j + 4i (i = 0 to 5) |
+| 6 to 9 | first compares, not used |
+| 10 to 29 | calibration decisions, slice j at edges 10 + j + 4i (i = 0 to 4) |
 | 29 | cal opens, slice 1 is held in R in place of S |
 | 30, 31 | decisions of slices 0 and 1 dropped |
 | 32 | first used decision read (slice 2, the first slice to enter P after cal opened) |
@@ -97,7 +99,7 @@ A deck can hold one controller only. A second Icarus instance in the same ngspic
 
 ## Verification
 
-rtl/tb/controller_tb.sv is a self-checking Icarus testbench. A behavioural stand-in for the four comparators decides 1 when the slice's trim code is above a chosen offset code while cal was closed over its P and S periods, and returns the bit of a fixed 32-bit pattern that fell in its S period once cal was open. A slice whose P had cal closed and whose S had it open decides 1, as the joined capacitors would make it, and so does the slice held in R at the hand-over. The stand-in holds each decision until the slice compares again, as the SR latch does. Halfway through each R period it sets the slice's flags from a second 32-bit pattern, which marks pulses as out of range in the same S period as the data bit. A marked 0 clears fw and a marked 1 clears fl. The pattern marks pulses in calibration and at the hand-over too, where err must stay 0. The testbench runs three sequences:
+rtl/tb/controller_tb.sv is a self-checking Icarus testbench. A behavioural stand-in for the four comparators decides 1 when the slice's trim code is above a chosen offset code while cal was closed over its P and S periods, and returns the bit of a fixed 32-bit pattern that fell in its S period once cal was open. A slice whose P had cal closed and whose S had it open decides 1, and so does the slice held in R at the hand-over, two decisions that the controller must drop. The stand-in holds each decision until the slice compares again, as the SR latch does. Halfway through each R period it sets the slice's flags from a second 32-bit pattern, which marks pulses as out of range in the same S period as the data bit. A marked 0 clears fw and a marked 1 clears fl. The pattern marks pulses in calibration and at the hand-over too, where err must stay 0. The testbench runs three sequences:
 
 | sequence | clock | offset codes (slices 0 to 3) | reset |
 |---|---|---|---|
@@ -116,7 +118,7 @@ The controller synthesises with Yosys (read_slang, sky130_fd_sc_hd at tt, 1.8 V,
 
 ## Kit-cell view
 
-scripts/controller_cells.py synthesises the controller and writes the subcircuit `controller_cells` to build/rtl/controller_cells.sp. It has the ports of `controller` without the delay parameter, and the same kit buffers at its ports, except that ef enters through sky130_fd_sc_hd__clkbuf_4 because it clocks all 95 flip-flops. Every internal net carries an estimated wire load of 1 fF plus 0.5 fF per input it drives. The script stops with an error if a role or cal output is not driven by a flip-flop. It also writes build/rtl/controller_cells.toml, the `[[cell]]` entries for the 31 kit cell types that the netlist uses, which signoff/discriminator.toml includes, so a new synthesis result needs no edit there.
+scripts/controller_cells.py synthesises the controller and writes the subcircuit `controller_cells` to build/rtl/controller_cells.sp. It has the ports of `controller` without the delay parameter, and the same kit buffers at its ports, except that ef enters through sky130_fd_sc_hd__clkbuf_4 because it clocks all 99 flip-flops. Every internal net carries an estimated wire load of 1 fF plus 0.5 fF per input it drives. The script stops with an error if a role or cal output is not driven by a flip-flop. It also writes build/rtl/controller_cells.toml, the `[[cell]]` entries for the 27 kit cell types that the netlist uses, which signoff/discriminator.toml includes, so a new synthesis result needs no edit there.
 
 The view is meant for the power figure, because the co-simulated controller draws only the current of its port buffers. It holds 4179 transistors, and its simulation time is set by the largest time step that the transient allows. A bench that carries it should use KLU and take supply power as a time average (`meas tran ... avg`).
 

@@ -8,7 +8,7 @@ Each bit is decided by double integration in one of four identical slices. A cas
 
 The Schmitt input (schmitt_edge) squares the input against a reference at the middle of its 0.7 VDD swing and produces the data level d and the edge pulses er and ef. Each slice forms its C1 and C2 windows from er and ef through its own latches, so the window edges do not depend on the controller's delay. The controller is clocked by ef and changes the roles just after each falling edge. The comparator of each slice is a PMOS-input preamplifier with a 6-bit current trim DAC in its load, followed by a StrongARM latch that fires at the rising edge of d in C and whose decision is held until the next one.
 
-After reset the controller joins C1 and C2 in every slice, so each comparator sees its own inputs shorted at the common mode of normal operation. A successive-approximation search then sets each slice's trim code from the MSB, one bit a slice every four periods. Once the search is done, cal opens, the slice that was in P at that edge is held in R for one period, and valid rises with the decision of the first slice that entered P with cal open. data, valid and err leave the controller one period after the decision is read, so that the slice's flags have settled. From then on data changes once a period, and strobe (d gated by valid) rises with the input's rising edge, at least 30 ns after data has changed.
+After reset the controller's cal puts both inputs of every comparator on C1, so each comparator sees its own inputs shorted at V1, the common mode of every compare in operation, whatever the data. A successive-approximation search then sets each slice's trim code from the MSB, one bit a slice every four periods. Each slice's first compare after release is not used, because its inputs come to it from the level they held through reset. Five decisions set bits 5 to 1, and bit 0 is left set, which centres the residual within one code. Once the search is done, cal opens, the slice that was in P at that edge is held in R for one period, and valid rises with the decision of the first slice that entered P with cal open. data, valid and err leave the controller one period after the decision is read, so that the slice's flags have settled. From then on data changes once a period, and strobe (d gated by valid) rises with the input's rising edge, at least 30 ns after data has changed.
 
 ## Pins
 
@@ -124,5 +124,5 @@ Bit error rate of the model against the deviation of the pulse width from 50% of
 - The comparator noise in the model is an estimate from a .noise analysis of the preamplifier, referred to its input over 1 kHz to 10 GHz. The StrongARM's own noise is not included, and the transient benches are noiseless.
 - Outside the three characterisation corners, the Schmitt width error reaches 0.547% of the period at ff, 1.62 V, 85 C (limit 0.3%), and at ff, 1.98 V, 85 C with resistors and capacitors high two of 20 mismatch samples end 1.86 and 2.05 mV from threshold after trim against the 1.5 mV design target. Both cases were run on the schematic.
 - At ff_hot the calibration codes reached in the decode run change with the simulator's truncation tolerance, so those codes are not shown to be converged.
-- The offset and trim rows simulate the schematic preamplifier and latch. The drawn comparator adds an offset of its own wiring, about 11 to 13 mV at the preamplifier input in a quad bench run at 1% windows with the trim codes at 32 (ff_hot, 11 MHz, outside CI, before the last changes to the hold and window latches), which the trim must absorb inside its range. The decode rows on the extracted quad calibrate that offset away, but no row holds the trim range against it.
+- The trim rows simulate the schematic preamplifier and latch. On the extracted quad, `offset_calibrated` holds each comparator after calibration, in two mismatch samples at each corner. There the drawn comparator's own offset takes the codes at ff_hot to about 20 of 63, and down to 7 in those samples, and no row holds the trim range of the drawn comparator on its own.
 - Out-of-range pulse widths raise no flag, and err stays 0. The flag's circuit exists on the schematic (note "Error flag on the schematic") and is not yet in the drawn quad.

@@ -40,9 +40,9 @@ the model takes V_W = slope·W/f and V_L = slope·L/f, which is 4·slope·W and 
 
 fw is therefore 1 when W is above f·T and fl is 1 when L is above f·T. A positive flag_shift_pct moves both thresholds toward 50%. The controller marks a bit with err when fw and fl of its slice are not both 1. The flag decisions draw their noise from a second sequence of each slice, so the main decisions see the same noise as a model without flags.
 
-While cal is high C1 and C2 are joined, so V2 = V1 and only the offset term decides. A C2 window that follows a joined C1 window after cal has opened starts from V1 and ends near slope·(C1/C2)·t_high above it, as the hand-over slice of the circuit would. The controller holds that slice in R, so the case appears only with a faulty controller.
+While cal is high both comparator inputs sit on C1, so the main decision takes V2 − V1 as 0 and only the offset term decides.
 
-The controller reads cmp at ef. A decision of 1 clears the trim bit under test, and a higher code raises x, so the search drives offset_j + lsb·(code_j − 31.5) toward zero. It keeps the highest code that still decides 0, and the residual therefore lies between −lsb and 0 wherever the offset is inside the trim range.
+The controller reads cmp at ef and leaves each slice's first decision unused. A decision of 1 clears the trim bit under test, and a higher code raises x, so the search drives offset_j + lsb·(code_j − 31.5) toward zero. It tests bits 5 to 1 and keeps the highest even code that still decides 0, then leaves bit 0 set, so the residual lies between −lsb and +lsb wherever the offset is inside the range of the search.
 
 ## Parameters
 
@@ -98,7 +98,7 @@ After every ef the bench checks the following.
 |---|---|
 | roles | p, s, c and r are one-hot for every slice. Slice j enters P at the (3 + j)th ef after release and then steps through P, S, C and R. |
 | hand-over | cal opens at the 29th ef. The slice that leaves P there is shown R in place of S and then of C. |
-| trim codes | at the 29th ef, −lsb < offset + lsb·(code − 31.5) ≤ 0 for an offset inside the DAC range, code 0 above it and code 63 below it. The codes do not move afterwards. |
+| trim codes | at the 29th ef, code is odd and −lsb < offset + lsb·(code − 31.5) ≤ lsb for an offset inside the range of the search, code 1 above it and code 63 below it. The codes do not move afterwards. |
 | valid | valid rises at the 33rd ef, one period after the decision of the slice that entered P as cal opened is read, and stays high. |
 | err | err is low up to the first valid bit, through calibration and the hand-over. |
 | reset state | while rst_n is low every slice is in R, cal is high, every code is 32, and data, valid and err are low. |
