@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed once before design by hand calculation, and a second time on the plan and the specification alone. V1 to V9 come from a review after the first whole-circuit landing, of its netlists, benches, figures and pending list. F1 to F9 come from a third review, after every row of the specification was met, of the plan for the error flag, amplitude tracking and the CI's CPU time, and of that landing's own notes. C1 comes from the calibration bench on the extracted quad. Each finding below names the failing case, its severity, the fix taken in the circuit or logic, and the bench or run that covers it in this project. A finding whose covering part is not built yet names the pending entry that holds it open.
+The plan was reviewed once before design by hand calculation, and a second time on the plan and the specification alone. V1 to V9 come from a review after the first whole-circuit landing, of its netlists, benches, figures and pending list. F1 to F9 come from a third review, after every row of the specification was met, of the plan for the error flag, amplitude tracking and the CI's CPU time, and of that landing's own notes. C1 comes from the calibration bench on the extracted quad, and C2 from a decode started from a supply ramp. Each finding below names the failing case, its severity, the fix taken in the circuit or logic, and the bench or run that covers it in this project. A finding whose covering part is not built yet names the pending entry that holds it open.
 
 .. list-table::
    :header-rows: 1
@@ -162,3 +162,8 @@ The plan was reviewed once before design by hand calculation, and a second time 
      - Misses offset limit
      - Inputs on C1 in calibration, vbpt shielded, first compare unused, bit 0 set.
      - ``offset_calibrated``
+   * - C2
+     - Reset 0.4 us after a fast supply ramp kept every trim code at 0, as the trim DACs settle in about 10 us.
+     - Can block decode
+     - rst_n held low 20 us after power-up and any supply drop.
+     - ``startup`` bench

@@ -28,6 +28,8 @@ The quad (four slices with their branches, capacitor rows, switches and window l
 
 Every decoder bench in signoff/discriminator.toml (decode, power and the resolution command) simulates the extracted quad, with schmitt_edge, bias, the trim DACs and the controller as schematic. The quad's own configuration, signoff/quad.toml, judges its DRC, LVS and extraction, the quad bench at the three corners, and one planted layout fault.
 
+The decoder benches start from the operating point with the supply up. The startup bench ramps vdd and ibias from 0 V into bias and the four trim DACs and prints the time after the supply is in range at which the full-scale DAC current stays within 1% of its operating point (dac_settle_us, no limit). It sets the datasheet's minimum time from power-up to the release of rst_n.
+
 The flow command (discrim/flow.py with flow/config.mk) takes the controller through the kit's OpenROAD flow on sky130hd at an 80 ns ef period, in about two minutes on two cores.
 It prints the route, KLayout DRC and antenna violations of the routed block and the worst setup and hold slack at the slow and fast Liberty corners with a 5% derate.
 
@@ -156,7 +158,7 @@ The crossings of the corners (slow transistors at low supply against low passive
 | circuits/ | one SPICE subcircuit per block, leaf cells and the slice, quad and decoder levels |
 | rtl/ | the controller, its co-simulation wrapper and its testbench |
 | model/ | the real-number SystemVerilog model of the decoder, its decode testbench, the logic bench and the reset test |
-| benches/ | ngspice testbenches (decode, power, offset, schmitt, ratio, quad, noise) |
+| benches/ | ngspice testbenches (decode, power, calibration, offset, schmitt, ratio, startup, quad, noise) |
 | discrim/ | measurement code: stimulus, bit errors, resolution search, and the model, logic and flow commands |
 | flow/ | the controller's OpenROAD configuration, SDC and post-CTS step |
 | sizing/ | gm/ID and delay table generator |

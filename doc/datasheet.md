@@ -15,7 +15,7 @@ After reset the controller's cal puts both inputs of every comparator on C1, so 
 | pin | direction | function |
 |---|---|---|
 | din | input | PWM stream, 0 to 0.7 VDD, edges of 5 ns (10 to 90%), from a source of 1 kOhm |
-| rst_n | input | active-low reset; every slice is held in R while it is low, and calibration starts at its release |
+| rst_n | input | active-low reset. Hold it low for at least 20 us after vdd and ibias are in range, and assert it again after any drop of vdd below 1.62 V. Every slice is held in R while it is low, and calibration starts at its release. |
 | ibias | input | bias current, 5 uA sunk from the pin into an NMOS diode |
 | data | output | decoded bit, valid while valid is high, changes once a period |
 | strobe | output | rises when data may be read (d and valid) |
@@ -78,13 +78,18 @@ Every row of the sign-off configurations, from `make test` run by `.ci/run` in a
 
 ## Timing
 
-| event | typical | worst | unit | from |
-|---|---|---|---|---|
-| reset release to cal open | 30 | 30 | periods | the controller's sequence: two synchroniser edges, then 24 periods of search for the four slices at once, then the hand-over |
-| reset release to the first valid bit | 3.32 (10 MHz) | 3.69 (ss_cold, 9 MHz) | us | first_bit |
-| slice decision to data, valid and err | 1 | 1 | period | the controller's sequence: the decision read at one ef leaves at the next |
-| data stable before strobe rises | | 30 | ns | the controller changes data at ef, and strobe rises with the next rising edge |
-| controller output delay tolerated | | 10 | ns | decode_control_delay |
+| event | min | typical | max | unit | from |
+|---|---|---|---|---|---|
+| vdd and ibias in range to rst_n release | 20 | | | us | twice the trim DAC settling below |
+| reset release to cal open | | 30 | 30 | periods | the controller's sequence: two synchroniser edges, then 24 periods of search for the four slices at once, then the hand-over |
+| reset release to the first valid bit | | 3.32 (10 MHz) | 3.69 (ss_cold, 9 MHz) | us | first_bit |
+| slice decision to data, valid and err | | 1 | 1 | period | the controller's sequence: the decision read at one ef leaves at the next |
+| data stable before strobe rises | 30 | | | ns | the controller changes data at ef, and strobe rises with the next rising edge |
+| controller output delay tolerated | | | 10 | ns | decode_control_delay |
+
+The trim DACs bias their units from a copy of about 0.16 uA, which charges the gates of the units after the supply comes up. With vdd and ibias ramped together from 0 V in 50 ns, the full-scale DAC current stays within 1% of its operating point from 9.87 us (tt), 10.20 us (ss_cold) and 9.79 us (ff_hot) after the supply is in range. These figures come from the startup bench (bias and the four trim DACs, schematic, `signoff sim signoff/discriminator.toml startup --corner tt`, and likewise at ss_cold and ff_hot, on commit e62f430 of 2026-12-26).
+
+Only reset sets up the controller's role rotation, and some upset states never return to it (with every role register at 0, no slice enters P again). A supply drop therefore needs a new reset.
 
 ## Power
 
@@ -125,4 +130,5 @@ Bit error rate of the model against the deviation of the pulse width from 50% of
 - Outside the three characterisation corners, the Schmitt width error reaches 0.547% of the period at ff, 1.62 V, 85 C (limit 0.3%), and at ff, 1.98 V, 85 C with resistors and capacitors high two of 20 mismatch samples end 1.86 and 2.05 mV from threshold after trim against the 1.5 mV design target. Both cases were run on the schematic.
 - At ff_hot the calibration codes reached in the decode run change with the simulator's truncation tolerance, so those codes are not shown to be converged.
 - The trim rows simulate the schematic preamplifier and latch. On the extracted quad, `offset_calibrated` holds each comparator after calibration, in two mismatch samples at each corner. There the drawn comparator's own offset takes the codes at ff_hot to about 20 of 63, and down to 7 in those samples, and no row holds the trim range of the drawn comparator on its own.
+- A calibration released before the trim DACs have settled keeps wrong codes until the next reset, and the decoder then decodes with errors.
 - Out-of-range pulse widths raise no flag, and err stays 0. The flag's circuit exists on the schematic (note "Error flag on the schematic") and is not yet in the drawn quad.
