@@ -2,7 +2,7 @@
 
 The documents said that calibration starts at the release of rst_n and gave no wait after power-up. A decode at tt and 9 MHz whose vdd and ibias were ramped from 0 V in 50 ns, with no initial condition and rst_n released 0.4 us plus 3.3 input periods after the ramp, ended calibration with all four codes at 0, against 27 when the same decoder starts from its operating point. Its first 32 bits after valid were right, and 2 of the next 6 were wrong as the DAC currents came up. The same case released 12.4 us after the ramp decoded every bit with codes of 28. The same ramp left the codes at 0 at ff_hot and 11 MHz, and a 2 us ramp at ss_cold and 9 MHz left them at 31. These runs are those of the issue that reported the fault and were not run again for this note.
 
-The cause is the trim DAC's own unit bias. Eight series copies of the vbn diode and a 4:1 mirror give about 0.16 uA, which charges the gates of the DAC's units (63 units and the seven-unit diode, each 1 by 8 um). The decode benches start from the operating point, so they never saw it.
+The cause is the trim DAC's own unit bias. Eight series copies of the vbn diode and a 4:1 mirror feed the units' diode with about 0.14 uA at tt (seven units of the 1.25 uA full scale), and that current charges the gates of all 70 units (63 units and the seven-unit diode, each 1 by 8 um). The decode benches start from the operating point, so they never saw it.
 
 The startup bench now ramps vdd and ibias from 0 V in 50 ns into bias and the four trim DACs at code 63 and prints the time after the ramp from which the full-scale current stays within 1% of its operating point. On commit e62f430 it printed 9.87 us at tt, 10.20 us at ss_cold and 9.79 us at ff_hot (`signoff sim signoff/discriminator.toml startup --corner tt`, and at the other two corners).
 
