@@ -29,14 +29,14 @@ let iop_op = i(vmeas)
 set iop = $&iop_op
 
 * every node from 0 V
-tran 10n 40u uic
+tran 20n 30u uic
 let idac = i(vmeas)
 let iop = $iop
 let err = abs(idac - iop)/abs(iop)
 
 * last time the current lies 1% or more from its settled value, after the ramp
 meas tran t_last when err=0.01 cross=last
-meas tran iend find idac at=40u
+meas tran iend find idac at=30u
 let dac_settle_us = 1e6*(t_last - 50n)
 let dac_full_scale_na = 1e9*abs(iop)
 let dac_end_error_pct = 100*abs(iend - iop)/abs(iop)
