@@ -37,7 +37,7 @@ The model command (discrim/model.py) runs the ratio, Schmitt, offset and noise b
 
 ## Results
 
-All figures below come from `make test`, run by `.ci/run` in a clean clone of commit d665103 on 2026-12-24 with an empty HOME. The whole run exited 0, and both `signoff run signoff/quad.toml` and `signoff run signoff/discriminator.toml` ended in `SIGNOFF PASS`. The rows listed in signoff/pending are the project's own open items (crossings run outside CI, the error flag, the drawn comparator's offset, the solver tolerance at ff_hot and the view label of values.csv), which no sign-off row judges. The lock check had no ../shared/lock in the clean clone, so it printed N/A there. `signoff lock` in the project passes. The column "view" says what was simulated. "extracted quad" means the drawn and extracted quad with the other blocks as schematic. "schematic" means hand-written netlists only. signoff writes "schematic" in the netlist column of values.csv for the decoder rows, and the view given here is read from the cell netlists of the run folders by scripts/datasheet_table.py (pending row decoder_view_label). The datasheet's electrical characteristics give the least, typical and greatest figure of every row from the same run.
+All figures below come from `make test`, run by `.ci/run` in a clean clone of commit d665103 on 2026-12-24 with an empty HOME. The whole run exited 0, and both `signoff run signoff/quad.toml` and `signoff run signoff/discriminator.toml` ended in `SIGNOFF PASS`. The rows listed in signoff/pending are the project's own open items (crossings run outside CI, the error flag, the drawn comparator's offset, the solver tolerance at ff_hot, the view label of values.csv and the CI's CPU time), which no sign-off row judges. The lock check had no ../shared/lock in the clean clone, so it printed N/A there. `signoff lock` in the project passes. The column "view" says what was simulated. "extracted quad" means the drawn and extracted quad with the other blocks as schematic. "schematic" means hand-written netlists only. signoff writes "schematic" in the netlist column of values.csv for the decoder rows, and the view given here is read from the cell netlists of the run folders by scripts/datasheet_table.py (pending row decoder_view_label). The datasheet's electrical characteristics give the least, typical and greatest figure of every row from the same run.
 
 | row | limit | worst | where | view | status |
 |---|---|---|---|---|---|
@@ -69,6 +69,7 @@ All figures below come from `make test`, run by `.ci/run` in a clean clone of co
 | bit errors of the kit-cell controller run (power_run_decode) | 0 bits | 0 | tt | extracted quad | met |
 | quad alone, bit errors at 4% either way (quad_decode_4pct) | 0 bits | 0 | tt, ss_cold, ff_hot at 9 and 11 MHz | extracted quad | met |
 | quad alone, 50% boundary shift of slice 0, magnitude (quad_boundary_shift) | 0.2% | 0.108% | tt, 9 MHz (0.012 to 0.108% over the six points) | extracted quad | met |
+| trim DAC current within 1% of its operating point after a supply ramp from 0 V (dac_settling) | printed | 10.22 us | ss_cold (9.71 to 10.22 us) | schematic | stretch; from the clean-clone run of 155b28c on 2026-12-26, which ended in `SIGNOFF PASS` on both configurations |
 
 Every decode run and the power run printed err_bits = 0. That figure says little yet, because the decoder ties the controller's flag inputs in range until the quad has its flag latches.
 
@@ -102,21 +103,23 @@ Outside CI, the crossings of the corners are in the note "Crossings outside CI".
 
 ### Run time and CPU
 
-Wall times of the runs in the clean-clone run of d665103, from each run folder's first and last file times. Each run is one ngspice thread. The machine's 8 cores were shared by the two configurations (the quad's with 2 cores beside the decoder's), and the resolution command runs its four points at once:
+Wall times of the runs in the clean-clone run of 155b28c on 2026-12-26, from each run folder's first and last file times. Each run is one ngspice thread. The machine's 8 cores were shared by the two configurations (the quad's with 2 cores beside the decoder's), and the resolution command runs up to four points at once:
 
 | bench | what one run is | runs | time of one run | sum |
 |---|---|---|---|---|
-| decode | one corner and frequency, 71 periods at a 2 ns step limit, extracted quad | 13 | 8.5 to 17.0 min | 170 min |
-| resolution | four decode runs at tt and 10 MHz, at once | 4 | 16.6 min | 66 min |
-| power | 50 periods at a 0.5 ns step limit with the controller as kit cells at transistor level | 1 | 20.8 min | 21 min |
-| offset | one mismatch sample | 60 | 0.4 to 0.7 min | 29 min |
-| quad | the quad alone, 11.6 periods | 6 (and 6 under the layout fault) | 3.2 to 4.1 min | 22 min (and 17 min for the fault) |
-| ratio | one slice's integrators, two rounds of four periods | 3 | 0.9 to 1.0 min | 3 min |
-| schmitt | a few periods of schmitt_edge | 23 | 0.2 min | 4 min |
-| model | ratio, Schmitt, offset and noise benches at tt, then the model's resolution search in Icarus | 1 | 1.1 min | 1 min |
-| flow | the controller through OpenROAD | 1 | 2.1 min | 2 min |
+| decode | one corner and frequency, 71 periods at a 2 ns step limit, extracted quad | 13 | 15.0 to 19.5 min | 227 min |
+| resolution | decode runs at tt and 10 MHz, in three rounds of four, four and two | 10 | 16.2 to 18.7 min | 180 min |
+| calibration | one corner and mismatch sample, 56 periods, extracted quad | 6 | 12.7 to 14.5 min | 84 min |
+| power | 50 periods at a 0.5 ns step limit with the controller as kit cells at transistor level | 1 | 33.4 min | 33 min |
+| offset | one mismatch sample | 60 | 0.5 to 1.0 min | 42 min |
+| quad | the quad alone, 11.6 periods | 6 (and 6 under the layout fault) | 3.7 to 4.6 min (4.1 to 4.4 min) | 24 min (and 25 min for the fault) |
+| ratio | one slice's integrators, two rounds of four periods | 3 | 1.4 to 1.7 min | 5 min |
+| schmitt | a few periods of schmitt_edge | 23 | 0.2 to 0.3 min | 5 min |
+| startup | bias and the four trim DACs, 30 us from a supply ramp | 3 | 0.1 to 0.3 min | 0.5 min |
+| model | ratio, Schmitt, offset and noise benches at tt, then the model's resolution search in Icarus | 1 | 1.8 min | 2 min |
+| flow | the controller through OpenROAD | 1 | 3.8 min | 4 min |
 | logic | the logic bench and the reset test in Icarus | 1 | under 0.1 min | under 0.1 min |
-| faults (decoder) | the capsw, Schmitt and controller faults, each on its target row | 7 | | 3.4 min in all |
+| faults (decoder) | the capsw, Schmitt and controller faults, each on its target row | 7 | | 4.2 min in all |
 
 The CPU time of a whole CI run is summed over every process that `.ci/run` waited for, as `/usr/bin/time -v` reports it (user and system time). The machine's speed changes from day to day, so one decode point at tt and 10 MHz of each commit was also run side by side, on the same machine at the same time (`signoff sim signoff/discriminator.toml decode --corner tt --samples 0 --at freq=10e6`, which runs the nominal point and the one with the controller 10 ns late, each time in a fresh clean clone):
 
@@ -124,8 +127,12 @@ The CPU time of a whole CI run is summed over every process that `.ci/run` waite
 |---|---|---|---|
 | bc23e17 | 1112 s | 284 min (17,015 s) | 47.0 min |
 | d665103 | 983 s (0.885 of bc23e17's), run on 3a88d7f, whose decode deck and netlists are those of d665103 | 254 min (15,244 s), 0.896 of bc23e17's | 44.1 min |
+| 2dbfc29 | 1191 s, on 2026-12-26 | not measured | 65.5 min, its landing's CI |
+| 155b28c | 1176 s (0.987 of 2dbfc29's) | 330 min (19,802 s) in the run of dbb1bd8, 462 min (27,741 s) in its own | 46.1 and 62.7 min |
 
-The two whole runs were made in clean clones on 2026-12-24, one after the other, with no other simulation on the machine, and both ended in `SIGNOFF PASS` on both configurations. Both ratios put the landing's CPU time under bc23e17's, so it has not grown. A further clean-clone run, of e4c500b on the same day (after d665103 only documents and the pending list changed), ended in `SIGNOFF PASS` on both configurations with every figure in values.csv equal to that of d665103, in 47.0 minutes and 274 CPU-minutes, which shows how much the same work moves within one day. The decode point of d665103 costs less because its decode deck limits the step at 2 ns where bc23e17's limited it at 0.5 ns (the note "Decode time step at the resolution boundary"). Its power deck is back at 0.5 ns, because the kit-cell controller flipped state without a clock edge at 2 ns, as that note describes.
+bc23e17 and d665103 were run in clean clones on 2026-12-24, one after the other, with no other simulation on the machine. dbb1bd8 and 155b28c were run the same way on 2026-12-26, an hour apart, with the side-by-side decode points between them, and all four runs ended in `SIGNOFF PASS` on both configurations. dbb1bd8 differs from 155b28c only in that signoff left the startup bench out, as no row used it yet, and every other figure of the two runs is equal. The same work took 1.4 times the CPU in the later run, so the machine's speed moved within the hour as much as it does between days.
+
+Against 2dbfc29, the previous landing, this commit adds only the startup bench, three runs of about 5 s each when run alone, and its decode point costs the same. Against d665103 the CI's CPU time has grown. In the run of dbb1bd8 the 13 decode runs summed to 166 wall-minutes against 170 in d665103's, so the machine ran at about the same speed, and the whole run took 330 CPU-minutes against 254. The growth comes from 2dbfc29: its calibration bench adds six whole-decoder runs (53 wall-minutes there), and the resolution search now takes ten decode runs in place of four (126 wall-minutes against 66), because the boundary at tt moved from 0.3 to 0.4%, past the first round's points of 0.1 to 0.3%, and the search needs two more rounds to close on it. The pending row ci_cpu holds this open.
 
 ## Error rate of the model
 

@@ -87,7 +87,7 @@ Every row of the sign-off configurations, from `make test` run by `.ci/run` in a
 | data stable before strobe rises | 30 | | | ns | the controller changes data at ef, and strobe rises with the next rising edge |
 | controller output delay tolerated | | | 10 | ns | decode_control_delay |
 
-Each trim DAC biases its units from a local diode fed with about 0.14 uA (seven units of its 1.25 uA full scale at tt), which charges the gates of all 70 units after the supply comes up. With vdd and ibias ramped together from 0 V in 50 ns, the full-scale DAC current stays within 1% of its operating point from 9.85 us (tt), 10.22 us (ss_cold) and 9.71 us (ff_hot) after the supply is in range. These figures come from the startup bench (bias and the four trim DACs, schematic, `signoff sim signoff/discriminator.toml startup --corner tt`, and likewise at ss_cold and ff_hot, on commit a27ffd1 of 2026-12-26).
+Each trim DAC biases its units from a local diode fed with about 0.14 uA (seven units of its 1.25 uA full scale at tt), which charges the gates of all 70 units after the supply comes up. With vdd and ibias ramped together from 0 V in 50 ns, the full-scale DAC current stays within 1% of its operating point from 9.85 us (tt), 10.22 us (ss_cold) and 9.71 us (ff_hot) after the supply is in range. These figures are the row `dac_settling` (startup bench, bias and the four trim DACs as schematic) in the clean-clone CI run of commit 155b28c on 2026-12-26.
 
 Only reset sets up the controller's role rotation, and some upset states never return to it (with every role register at 0, no slice enters P again). A supply drop therefore needs a new reset.
 
