@@ -2,8 +2,8 @@ calibration: each slice's threshold after the controller's calibration, from win
 .param freq=10e6
 .param step=2n
 .param ctrl_delay=1n
-* calibration with the alternating lead, then five bisecting windows for each slice
-.param periods=56
+* calibration with the alternating lead, then six bisecting windows for each slice
+.param periods=60
 
 .include $ROOT/build/rtl/controller_calibration.sp
 .include $ROOT/benches/decoder_tb.sp

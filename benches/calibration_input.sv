@@ -2,8 +2,11 @@
 
 // Until a slice has entered P with cal open, the pulses carry the decode
 // bench's alternating lead at 4%, so each slice sees one bit value through the
-// whole search. Then each slice's windows bisect its own threshold, from 50% in
-// steps of 0.4% of the period that halve at each of its decisions.
+// whole search. Then each slice's windows bisect its own threshold, from 49.5%
+// in steps of 0.8% of the period that halve after each of its six decisions, so
+// they reach from 47.95% to 51.05% and the last two lie 0.05% apart. A search
+// from 50% in steps of 0.4% reached only down to 49.225%, and some slices at
+// ff_hot turned below 49.25%.
 module calibration_input (
     input  logic       tick,
     input  logic       cal,
@@ -14,8 +17,9 @@ module calibration_input (
 
     localparam int SLICES = 4;
     localparam real LEAD_SHARE = 0.04;
-    localparam real FIRST_STEP = 0.004;
-    localparam int DECISIONS = 5;
+    localparam real START = -0.005;
+    localparam real FIRST_STEP = 0.008;
+    localparam int DECISIONS = 6;
     localparam int MOST_PULSES = 1024;
 
     real deviation [SLICES];
@@ -38,7 +42,7 @@ module calibration_input (
         pulse = 0;
         last_tick = -1.0;
         for (int index = 0; index < SLICES; index++) begin
-            deviation[index] = 0.0;
+            deviation[index] = START;
             step[index] = FIRST_STEP;
             decided[index] = 0;
         end

@@ -17,9 +17,9 @@ rrst rst_src rst_n 1k
 * the decoder's blocks at top level, since signoff renames the probes of an extracted cell
 * only there, and a test holds them to the blocks and nets of circuits/decoder.sp
 xinput din d db er ef vdd 0 schmitt_edge
-xbias ibias vbp vbpc vbpt vbn vdd 0 bias
+xbias ibias vbp vbpc vbpt vbn vpark vdd 0 bias
 
-xquad vbp vbpc vbpt p0 p1 p2 p3 s0 s1 s2 s3
+xquad vbp vbpc vbpt vpark p0 p1 p2 p3 s0 s1 s2 s3
 + c0 c1 c2 c3 r0 r1 r2 r3 cal d er ef
 + trimp0 trimn0 trimp1 trimn1 trimp2 trimn2 trimp3 trimn3
 + cmp0 cmp1 cmp2 cmp3 vdd 0 quad

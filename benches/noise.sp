@@ -6,7 +6,7 @@ preamp noise at the sampling common mode, for the model's comparator noise estim
 vsup vdd 0 {vdd}
 vgnd vss 0 0
 iref vdd ibias 5u
-xbias ibias vbp vbpc vbpt vbn vdd vss bias
+xbias ibias vbp vbpc vbpt vbn vpark vdd vss bias
 
 * both inputs at the common mode that c1 and c2 reach, the trim dac at mid code
 vin inp cm dc 0 ac 1

@@ -6,7 +6,7 @@ offset of one slice comparator, before and after the trim search
 vsup vdd 0 {vdd}
 vgnd vss 0 0
 iref vdd ibias 5u
-xbias ibias vbp vbpc vbpt vbn vdd vss bias
+xbias ibias vbp vbpc vbpt vbn vpark vdd vss bias
 
 * sampling common mode
 * the branch's nominal 4.29 uA charges a c1-like pair of units for one 10 MHz period,

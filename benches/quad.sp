@@ -20,7 +20,7 @@ quad: four slices deciding windows of 4% either way, and one window at 50% duty
 
 vdd vdd 0 {vdd}
 ib vdd ibias 5u
-xbias ibias vbp vbpc vbpt vbn vdd 0 bias
+xbias ibias vbp vbpc vbpt vbn vpark vdd 0 bias
 
 * input pulses, 0 to 0.7 vdd with 5 ns edges through 1 kOhm
 * pulse n rises at (n + 1/2) per, pulses 2 to 9 are decided at 4% either way and pulse 10 at 50%
@@ -42,7 +42,7 @@ vsrc src 0 pwl(
 rsrc src din 1k
 xinput din d db er ef vdd 0 schmitt_edge
 
-xquad vbp vbpc vbpt p0 p1 p2 p3 s0 s1 s2 s3
+xquad vbp vbpc vbpt vpark p0 p1 p2 p3 s0 s1 s2 s3
 + c0 c1 c2 c3 r0 r1 r2 r3 cal d er ef
 + trimp0 trimn0 trimp1 trimn1 trimp2 trimn2 trimp3 trimn3
 + cmp0 cmp1 cmp2 cmp3 vdd 0 quad

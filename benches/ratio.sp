@@ -4,9 +4,9 @@ charge ratio of one slice's integrators and preamp at 50% duty
 
 vdd vdd 0 {vdd}
 ib vdd ibias 5u
-xbias ibias vbp vbpc vbpt vbn vdd 0 bias
+xbias ibias vbp vbpc vbpt vbn vpark vdd 0 bias
 xbranch vbp vbpc ib vdd branch
-xcapsw ib c1 c2 c1out c2out p s c r cal er ef vdd 0 capsw
+xcapsw ib c1 c2 c1out c2out vpark p s c r cal er ef vdd 0 capsw
 
 * the preamp is the integrators' real load, switched onto them in c
 xpreamp c2out c1out outp outn vbpt trimp trimn vdd 0 preamp

@@ -6,7 +6,7 @@ trim dac settling after the supply comes up
 .param ramp=50n
 vsup vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 iref vdd ibias dc 5u pwl(0 0 {ramp} 5u)
-xbias ibias vbp vbpc vbpt vbn vdd 0 bias
+xbias ibias vbp vbpc vbpt vbn vpark vdd 0 bias
 
 * the decoder's four dacs, each at code 63 into a preamp
 vcm cm 0 dc 0.43 pwl(0 0 {ramp} 0.43)

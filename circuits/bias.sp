@@ -1,4 +1,4 @@
-.subckt bias ibias vbp vbpc vbpt vbn vdd vss
+.subckt bias ibias vbp vbpc vbpt vbn vpark vdd vss
 
 * reference diode, 5 uA bench current
 * 0.31 uA/um at l 4 keeps the copies flat against vds: vgs 0.64 (gmid_nfet tt)
@@ -37,4 +37,9 @@ xpbpt vbpt vbpt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 
 * dac bias, its own 5 uA diode so ibias stays a plain input
 xpbn vbn vbpt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnbn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* park level of the comparator inputs between compares, a 5 uA diode near v1
+* lvt w 16 puts it at 0.48, 0.52 and 0.43 V at tt, ss_cold and ff_hot, where v1 is about 0.43,
+* 0.40 and 0.46 V; its gate holds the parked inputs of all four slices against switch charge
+xpbk vpark vbpt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnbk vpark vpark vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 .ends

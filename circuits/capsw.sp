@@ -1,4 +1,4 @@
-.subckt capsw ib c1 c2 c1out c2out p s c r cal er ef vdd vss
+.subckt capsw ib c1 c2 c1out c2out vpark p s c r cal er ef vdd vss
 
 * integrating capacitors, c1 two units and c2 one
 * 15.4 um squares near 0.48 pF put v1 at 0.43 V at 10 MHz
@@ -41,7 +41,7 @@ xrst2 c2 clear vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 p
 
 * compare switches, on only in c
 * the pair takes equal gate charge on both sides, which c2 would feel twice as much as c1
-* outside c the inputs are shorted and float at about the last compare level, so the pair rests balanced
+* outside c the inputs are held together at vpark, so the pair rests balanced at one common mode
 * park, the nor of c and both switch gates, opens the short before the switches close and closes it
 * after they open; the c2 gate comes one gate later than connect
 xconnect c vss vss vdd vdd connect sky130_fd_sc_hd__buf_1
@@ -55,11 +55,14 @@ xswc2 c2 connect2 c2out vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.
 xconnect2 cal connect vss vss vdd vdd connect2 sky130_fd_sc_hd__and2b_1
 xcalshort c1out cal c2out vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* the short, two units on the c1 side and one on the c2 side of a middle node
+* the short, two units on the c1 side and one on the c2 side, to the bias block's park level
 * a single device would leave equal charge on both inputs as it opens, which c2 feels twice as much
-xshort1a c1out park middle vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xshort1b c1out park middle vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xshort2 c2out park middle vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* left floating, the parked inputs took the charge of the switch and reset gates, 0.15 to 0.27 V
+* above v1 in calibration and 0.04 to 0.1 V in operation at ff_hot, and the preamp, still settling
+* from that step at its latch clock, turned up to 3.2 mV from the threshold the search had set
+xshort1a c1out park vpark vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xshort1b c1out park vpark vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xshort2 c2out park vpark vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * half-size replica of the branch node on c2
 * ib carries six cascode drains and the sw0, sw1, sw2 drains; c2 gets three and half of those

@@ -1,9 +1,9 @@
 .subckt decoder din rst_n ibias data strobe valid err vdd vss ctrl_delay=1n
 
 xinput din d db er ef vdd vss schmitt_edge
-xbias ibias vbp vbpc vbpt vbn vdd vss bias
+xbias ibias vbp vbpc vbpt vbn vpark vdd vss bias
 
-xquad vbp vbpc vbpt p0 p1 p2 p3 s0 s1 s2 s3
+xquad vbp vbpc vbpt vpark p0 p1 p2 p3 s0 s1 s2 s3
 + c0 c1 c2 c3 r0 r1 r2 r3 cal d er ef
 + trimp0 trimn0 trimp1 trimn1 trimp2 trimn2 trimp3 trimn3
 + cmp0 cmp1 cmp2 cmp3 vdd vss quad

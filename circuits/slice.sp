@@ -1,7 +1,7 @@
-.subckt slice vbp vbpc vbpt p s c r cal d er ef trimp trimn cmp vdd vss
+.subckt slice vbp vbpc vbpt vpark p s c r cal d er ef trimp trimn cmp vdd vss
 
 xbranch vbp vbpc ib vdd branch
-xcapsw ib c1 c2 c1out c2out p s c r cal er ef vdd vss capsw
+xcapsw ib c1 c2 c1out c2out vpark p s c r cal er ef vdd vss capsw
 
 * c2 on the positive input, so a long pulse reads 1
 xpreamp c2out c1out outp outn vbpt trimp trimn vdd vss preamp

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed once before design by hand calculation, and a second time on the plan and the specification alone. V1 to V9 come from a review after the first whole-circuit landing, of its netlists, benches, figures and pending list. F1 to F9 come from a third review, after every row of the specification was met, of the plan for the error flag, amplitude tracking and the CI's CPU time, and of that landing's own notes. C1 comes from the calibration bench on the extracted quad, and C2 from a decode started from a supply ramp. Each finding below names the failing case, its severity, the fix taken in the circuit or logic, and the bench or run that covers it in this project. A finding whose covering part is not built yet names the pending entry that holds it open.
+The plan was reviewed once before design by hand calculation, and a second time on the plan and the specification alone. V1 to V9 come from a review after the first whole-circuit landing, of its netlists, benches, figures and pending list. F1 to F9 come from a third review, after every row of the specification was met, of the plan for the error flag, amplitude tracking and the CI's CPU time, and of that landing's own notes. C1 comes from the calibration bench on the extracted quad, C2 from a decode started from a supply ramp, and C3 from the calibration bench over ten mismatch samples at ff_hot. Each finding below names the failing case, its severity, the fix taken in the circuit or logic, and the bench or run that covers it in this project. A finding whose covering part is not built yet names the pending entry that holds it open.
 
 .. list-table::
    :header-rows: 1
@@ -70,7 +70,7 @@ The plan was reviewed once before design by hand calculation, and a second time 
    * - V1
      - The preamp input pair takes unequal charge from C1 and C2 between reset and compare: a boundary shift of 0.36% at tt, 0.23% at ss_cold and 0.63% at ff_hot against 0.2%.
      - Misses a row
-     - The preamp is switched onto the capacitors only in C, through compare switches whose C1 side is twice the C2 side. Outside C its inputs are parked, shorted through a 2:1 split round a middle node, and the resets wait for the compare switches to open.
+     - The preamp is switched onto the capacitors only in C, through compare switches whose C1 side is twice the C2 side. Outside C its inputs are parked, joined through a 2:1 split to the bias block's park level vpark, and the resets wait for the compare switches to open.
      - ``ratio`` bench (``charge_ratio`` row) at the three corners with the preamp and the trim DAC as load, and the planted fault ``capsw_c2_two_units`` aimed at that row
    * - V2
      - The slice in P when cal opens starts with C1 and C2 joined and overdrives its C2 (737 mV at ff_hot and 9 MHz). Holding both slices whose P or S overlapped cal in R would break the one-hot rotation and lose two bits.
@@ -167,3 +167,8 @@ The plan was reviewed once before design by hand calculation, and a second time 
      - Can block decode
      - rst_n held low 20 us after power-up and any supply drop.
      - ``startup`` bench
+   * - C3
+     - At ff_hot a comparator sat 3.19 mV off: its floating parked inputs started calibration and operation compares from different levels, which the preamp still carried at its clock.
+     - Misses offset limit
+     - Parked inputs held at vpark.
+     - ``offset_calibrated_ff_hot``

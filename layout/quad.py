@@ -283,8 +283,8 @@ def build_slice(kit):
             ("ib", "s0", "vss", 0.42), ("ib", "s1", "c1", 0.84), ("ib", "s2", "c2", 0.42),
             ("c1", "clear", "vss", 0.84),
             ("c1", "connect", "c1out", 0.42), ("c1", "connect", "c1out", 0.42),
-            ("c1out", "park", "middle", 0.42), ("c1out", "park", "middle", 0.42),
-            ("c2out", "park", "middle", 0.42), ("c1out", "cal", "c2out", 0.42),
+            ("c1out", "park", "vpark", 0.42), ("c1out", "park", "vpark", 0.42),
+            ("c2out", "park", "vpark", 0.42), ("c1out", "cal", "c2out", 0.42),
             ("c2", "connect2", "c2out", 0.42),
             ("c2", "clear", "vss", 0.42), ("c2", "vss", "vss", 0.84)):
         switches.mos(d, g, s, w, 0.15)
@@ -387,7 +387,7 @@ def build_slice(kit):
     ]
 
 
-TOP_PORTS = ["vdd", "vss", "vbp", "vbpc", "vbpt", "p", "s", "c", "r", "cal", "d", "er", "ef"]
+TOP_PORTS = ["vdd", "vss", "vbp", "vbpc", "vbpt", "vpark", "p", "s", "c", "r", "cal", "d", "er", "ef"]
 BOTTOM_PORTS = ["trimp", "trimn", "cmp"]
 PLATE_NETS = ["c1", "c2"]
 # the preamp tail bias rides between the supplies, since d rises just before every compare and

@@ -15,14 +15,14 @@ Each bit is decided by double integration. A cascoded PMOS branch charges C1 ove
           | (SystemVer.) |<--------------------------------------------------------+
           |              |--- trim[3:0][5:0] --> trimdac x4
           +--------------+--> data, valid, err;  strobe = d and valid
- ibias --> bias --> vbp, vbpc (branches), vbpt (preamp tails), vbn (DACs)
+ ibias --> bias --> vbp, vbpc (branches), vbpt (preamp tails), vbn (DACs), vpark (parked comparator inputs)
 ```
 
 The datasheet, doc/datasheet.md, gives the pins, operating conditions, electrical characteristics at the three corners, timing, power, layout and known limits.
 
 ## Layout
 
-The quad (four slices with their branches, capacitor rows, switches and window latches, preamps, StrongARM latches and hold latches) is drawn by layout/quad.py, a gdstk script that `make layout` runs into build/layout/quad.gds. It is 436.3 by 145.6 um (63,538 um2) and passes DRC (KLayout and Magic), LVS and extraction in `signoff run signoff/quad.toml`. The trim DACs, bias, schmitt_edge and the controller stay schematic. The picture below is written by scripts/layout_png.py (`make doc/quad-layout.png`) from that GDS.
+The quad (four slices with their branches, capacitor rows, switches and window latches, preamps, StrongARM latches and hold latches) is drawn by layout/quad.py, a gdstk script that `make layout` runs into build/layout/quad.gds. It is 436.3 by 148.4 um (64,760 um2) and passes DRC (KLayout and Magic), LVS and extraction in `signoff run signoff/quad.toml`. The trim DACs, bias, schmitt_edge and the controller stay schematic. The picture below is written by scripts/layout_png.py (`make doc/quad-layout.png`) from that GDS.
 
 ![quad layout](doc/quad-layout.png)
 

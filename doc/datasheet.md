@@ -8,7 +8,7 @@ Each bit is decided by double integration in one of four identical slices. A cas
 
 The Schmitt input (schmitt_edge) squares the input against a reference at the middle of its 0.7 VDD swing and produces the data level d and the edge pulses er and ef. Each slice forms its C1 and C2 windows from er and ef through its own latches, so the window edges do not depend on the controller's delay. The controller is clocked by ef and changes the roles just after each falling edge. The comparator of each slice is a PMOS-input preamplifier with a 6-bit current trim DAC in its load, followed by a StrongARM latch that fires at the rising edge of d in C and whose decision is held until the next one.
 
-After reset the controller's cal puts both inputs of every comparator on C1, so each comparator sees its own inputs shorted at V1, the common mode of every compare in operation, whatever the data. A successive-approximation search then sets each slice's trim code from the MSB, one bit a slice every four periods. Each slice's first compare after release is not used, because its inputs come to it from the level they held through reset. Five decisions set bits 5 to 1, and bit 0 is left set, which centres the residual within one code. Once the search is done, cal opens, the slice that was in P at that edge is held in R for one period, and valid rises with the decision of the first slice that entered P with cal open. data, valid and err leave the controller one period after the decision is read, so that the slice's flags have settled. From then on data changes once a period, and strobe (d gated by valid) rises with the input's rising edge, at least 30 ns after data has changed.
+Between compares the inputs of each comparator are held together at vpark, a 5 uA diode level of the bias block near V1, so that every compare, in calibration and in operation, starts from the same common mode. After reset the controller's cal puts both inputs of every comparator on C1, so each comparator sees its own inputs shorted at V1, the common mode of every compare in operation, whatever the data. A successive-approximation search then sets each slice's trim code from the MSB, one bit a slice every four periods. Each slice's first compare after release is not used, because its inputs come to it from the level they held through reset. Five decisions set bits 5 to 1, and bit 0 is left set, which centres the residual within one code. Once the search is done, cal opens, the slice that was in P at that edge is held in R for one period, and valid rises with the decision of the first slice that entered P with cal open. data, valid and err leave the controller one period after the decision is read, so that the slice's flags have settled. From then on data changes once a period, and strobe (d gated by valid) rises with the input's rising edge, at least 30 ns after data has changed.
 
 ## Pins
 
@@ -105,7 +105,7 @@ From 9 to 11 MHz the analog share at tt rises by 9.4 uW, about 4.7 uW a MHz, so 
 
 ## Layout
 
-The quad is drawn by layout/quad.py as four mirrored slice columns, each slice's capacitors a C1-C2-C1 row of identical units with dummy units at the ends, the preamplifier pair and load common-centroid and the StrongARM pair interdigitated. It measures 436.3 x 145.6 um (63,538 um2), is clean in Magic DRC and matches its schematic in netgen, and every decoder figure marked "extracted" was simulated with its extracted netlist.
+The quad is drawn by layout/quad.py as four mirrored slice columns, each slice's capacitors a C1-C2-C1 row of identical units with dummy units at the ends, the preamplifier pair and load common-centroid and the StrongARM pair interdigitated. It measures 436.3 x 148.4 um (64,760 um2), is clean in Magic DRC and matches its schematic in netgen, and every decoder figure marked "extracted" was simulated with its extracted netlist.
 
 ![quad layout](quad-layout.png)
 
@@ -129,6 +129,6 @@ Bit error rate of the model against the deviation of the pulse width from 50% of
 - The comparator noise in the model is an estimate from a .noise analysis of the preamplifier, referred to its input over 1 kHz to 10 GHz. The StrongARM's own noise is not included, and the transient benches are noiseless.
 - Outside the three characterisation corners, the Schmitt width error reaches 0.547% of the period at ff, 1.62 V, 85 C (limit 0.3%), and at ff, 1.98 V, 85 C with resistors and capacitors high two of 20 mismatch samples end 1.86 and 2.05 mV from threshold after trim against the 1.5 mV design target. Both cases were run on the schematic.
 - At ff_hot the calibration codes reached in the decode run change with the simulator's truncation tolerance, so those codes are not shown to be converged.
-- The trim rows simulate the schematic preamplifier and latch. On the extracted quad, `offset_calibrated` holds each comparator after calibration, in two mismatch samples at each corner. There the drawn comparator's own offset takes the codes at ff_hot to about 20 of 63, and down to 7 in those samples, and no row holds the trim range of the drawn comparator on its own.
+- The trim rows simulate the schematic preamplifier and latch. On the extracted quad, `offset_calibrated` holds each comparator after calibration in two mismatch samples at tt and ss_cold, and `offset_calibrated_ff_hot` in ten at ff_hot. There the drawn comparator's own offset takes the codes at ff_hot to about 20 of 63, and down to 7 in those samples, and no row holds the trim range of the drawn comparator on its own.
 - A calibration released before the trim DACs have settled keeps wrong codes until the next reset, and the decoder then decodes with errors.
 - Out-of-range pulse widths raise no flag, and err stays 0. The flag's circuit exists on the schematic (note "Error flag on the schematic") and is not yet in the drawn quad.
