@@ -38,8 +38,8 @@ xpbpt vbpt vbpt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 
 xpbn vbn vbpt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnbn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * park level of the comparator inputs between compares, a 5 uA diode near v1
-* lvt w 16 puts it at 0.48, 0.52 and 0.43 V at tt, ss_cold and ff_hot, where v1 is about 0.43,
-* 0.40 and 0.46 V; its gate holds the parked inputs of all four slices against switch charge
+* lvt w 16 puts it at 0.48, 0.52 and 0.43 V at tt, ss_cold and ff_hot, where the ratio bench's v1
+* is 0.44, 0.38 and 0.50 V; its gate holds the parked inputs of all four slices against switch charge
 xpbk vpark vbpt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnbk vpark vpark vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 .ends

@@ -103,23 +103,23 @@ Outside CI, the crossings of the corners are in the note "Crossings outside CI".
 
 ### Run time and CPU
 
-Wall times of the runs in the clean-clone run of 155b28c on 2026-12-26, from each run folder's first and last file times. Each run is one ngspice thread. The machine's 8 cores were shared by the two configurations (the quad's with 2 cores beside the decoder's), and the resolution command runs up to four points at once:
+Wall times of the runs in the clean-clone run of c4204db on 2026-12-26, from each run folder's first and last file times. Each run is one ngspice thread. The machine's 8 cores were shared by the two configurations (the quad's with 2 cores beside the decoder's), and the resolution command runs up to four points at once:
 
 | bench | what one run is | runs | time of one run | sum |
 |---|---|---|---|---|
-| decode | one corner and frequency, 71 periods at a 2 ns step limit, extracted quad | 13 | 15.0 to 19.5 min | 227 min |
-| resolution | decode runs at tt and 10 MHz, in three rounds of four, four and two | 10 | 16.2 to 18.7 min | 180 min |
-| calibration | one corner and mismatch sample, 56 periods, extracted quad | 6 | 12.7 to 14.5 min | 84 min |
-| power | 50 periods at a 0.5 ns step limit with the controller as kit cells at transistor level | 1 | 33.4 min | 33 min |
-| offset | one mismatch sample | 60 | 0.5 to 1.0 min | 42 min |
-| quad | the quad alone, 11.6 periods | 6 (and 6 under the layout fault) | 3.7 to 4.6 min (4.1 to 4.4 min) | 24 min (and 25 min for the fault) |
-| ratio | one slice's integrators, two rounds of four periods | 3 | 1.4 to 1.7 min | 5 min |
-| schmitt | a few periods of schmitt_edge | 23 | 0.2 to 0.3 min | 5 min |
-| startup | bias and the four trim DACs, 30 us from a supply ramp | 3 | 0.1 to 0.3 min | 0.5 min |
-| model | ratio, Schmitt, offset and noise benches at tt, then the model's resolution search in Icarus | 1 | 1.8 min | 2 min |
-| flow | the controller through OpenROAD | 1 | 3.8 min | 4 min |
+| decode | one corner and frequency, 71 periods at a 2 ns step limit, extracted quad | 13 | 9.9 to 27.2 min | 250 min |
+| resolution | decode runs at tt and 10 MHz, in one round of four | 4 | 26.1 to 26.8 min | 106 min |
+| calibration | one corner and mismatch sample, 60 periods, extracted quad | 14 | 8.7 to 10.0 min | 131 min |
+| power | 50 periods at a 0.5 ns step limit with the controller as kit cells at transistor level | 1 | 23.3 min | 23 min |
+| offset | one mismatch sample | 60 | 0.3 to 0.7 min | 28 min |
+| quad | the quad alone, 11.6 periods | 6 (and 6 under the layout fault) | 3.5 to 9.4 min (2.7 to 3.9 min) | 40 min (and 20 min for the fault) |
+| ratio | one slice's integrators, two rounds of four periods | 3 | 1.1 to 1.2 min | 3.5 min |
+| schmitt | a few periods of schmitt_edge | 23 | 0.2 min | 4.6 min |
+| startup | bias and the four trim DACs, 30 us from a supply ramp | 3 | 0.1 min | 0.3 min |
+| model | ratio, Schmitt, offset and noise benches at tt, then the model's resolution search in Icarus | 1 | 1.3 min | 1 min |
+| flow | the controller through OpenROAD | 1 | 2.3 min | 2 min |
 | logic | the logic bench and the reset test in Icarus | 1 | under 0.1 min | under 0.1 min |
-| faults (decoder) | the capsw, Schmitt and controller faults, each on its target row | 7 | | 4.2 min in all |
+| faults (decoder) | the capsw, Schmitt and controller faults, each on its target row | 9 | | 5.3 min in all |
 
 The CPU time of a whole CI run is summed over every process that `.ci/run` waited for, as `/usr/bin/time -v` reports it (user and system time). The machine's speed changes from day to day, so one decode point at tt and 10 MHz of each commit was also run side by side, on the same machine at the same time (`signoff sim signoff/discriminator.toml decode --corner tt --samples 0 --at freq=10e6`, which runs the nominal point and the one with the controller 10 ns late, each time in a fresh clean clone):
 
@@ -129,10 +129,12 @@ The CPU time of a whole CI run is summed over every process that `.ci/run` waite
 | d665103 | 983 s (0.885 of bc23e17's), run on 3a88d7f, whose decode deck and netlists are those of d665103 | 254 min (15,244 s), 0.896 of bc23e17's | 44.1 min |
 | 2dbfc29 | 1191 s, on 2026-12-26 | not measured | 65.5 min, its landing's CI |
 | 155b28c | 1176 s (0.987 of 2dbfc29's) | 330 min (19,802 s) in the run of dbb1bd8, 462 min (27,741 s) in its own | 46.1 and 62.7 min |
+| 072a8a2 | 1627 s, side by side with c4204db | 516 min (30,943 s) | 68.8 min |
+| c4204db | 1634 s (1.004 of 072a8a2's) | 421 min (25,254 s) | 66.2 min |
 
 bc23e17 and d665103 were run in clean clones on 2026-12-24, one after the other, with no other simulation on the machine. dbb1bd8 and 155b28c were run the same way on 2026-12-26, an hour apart, with the side-by-side decode points between them, and all four runs ended in `SIGNOFF PASS` on both configurations. dbb1bd8 differs from 155b28c only in that signoff left the startup bench out, as no row used it yet, and every other figure of the two runs is equal. The same work took 1.4 times the CPU in the later run, so the machine's speed moved within the hour as much as it does between days.
 
-Against 2dbfc29, the previous landing, this commit adds only the startup bench, three runs of about 5 s each when run alone, and its decode point costs the same. Against d665103 the CI's CPU time has grown. In the run of dbb1bd8 the 13 decode runs summed to 166 wall-minutes against 170 in d665103's, so the machine ran at about the same speed, and the whole run took 330 CPU-minutes against 254. The growth comes from 2dbfc29: its calibration bench adds six whole-decoder runs (53 wall-minutes there), and the resolution search now takes ten decode runs in place of four (126 wall-minutes against 66), because the boundary at tt moved from 0.3 to 0.4%, past the first round's points of 0.1 to 0.3%, and the search needs two more rounds to close on it. The pending row ci_cpu holds this open.
+072a8a2 and c4204db were run the same way on 2026-12-26, both ending in `SIGNOFF PASS` on both configurations, and their decode points were run side by side in fresh clones during c4204db's run. Against 072a8a2, the previous landing, the decode point costs the same. The calibration bench now makes fourteen runs of 60 periods in place of six of 56, since the row offset_calibrated_ff_hot holds ten mismatch samples at ff_hot (131 wall-minutes against 84 in the run of 155b28c), and the resolution search closes in its first round of four runs in place of ten, since the boundary at tt is back at 0.2% (106 wall-minutes against 180). Against d665103 the CI's CPU time is still higher. The 13 decode runs of c4204db's run summed to 250 wall-minutes against 170 in d665103's, so the machine ran about 1.47 times slower, and its 421 CPU-minutes come to about 286 at d665103's speed, against 254. That estimate scales every bench by the decode runs' ratio. The pending row ci_cpu holds this open.
 
 ## Error rate of the model
 
