@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed once before design by hand calculation, and a second time on the plan and the specification alone. V1 to V9 come from a review after the first whole-circuit landing, of its netlists, benches, figures and pending list. F1 to F9 come from a third review, after every row of the specification was met, of the plan for the error flag, amplitude tracking and the CI's CPU time, and of that landing's own notes. C1 comes from the calibration bench on the extracted quad, C2 from a decode started from a supply ramp, and C3 from the calibration bench over ten mismatch samples at ff_hot. Each finding below names the failing case, its severity, the fix taken in the circuit or logic, and the bench or run that covers it in this project. A finding whose covering part is not built yet names the pending entry that holds it open.
+The plan was reviewed once before design by hand calculation, and a second time on the plan and the specification alone. V1 to V9 come from a review after the first whole-circuit landing, of its netlists, benches, figures and pending list. F1 to F9 come from a third review, after every row of the specification was met, of the plan for the error flag, amplitude tracking and the CI's CPU time, and of that landing's own notes. C1 comes from the calibration bench on the extracted quad, C2 from a decode started from a supply ramp, and C3 from the calibration bench over ten mismatch samples at ff_hot. D1 comes from the README and datasheet read against the CI run of the repaired circuit. Each finding below names the failing case, its severity, the fix taken in the circuit or logic, and the bench or run that covers it in this project. A finding whose covering part is not built yet names the pending entry that holds it open.
 
 .. list-table::
    :header-rows: 1
@@ -156,7 +156,7 @@ The plan was reviewed once before design by hand calculation, and a second time 
      - The resolution search stopped at its lowest point, 0.3%, so the model's agreement compared two floors.
      - Untested case
      - The search's first round is 0.1, 0.2, 0.3 and 2.0%, with a run at 0.0% when 0.1% is clean and rounds inside any wider bracket, so each figure is the smallest clean point with a failing point 0.1% below it.
-     - ``resolution`` and ``model`` commands (rows ``resolution``, ``model_resolution``, goal ``model_agreement_pct``), figure ``boundary_fail_pct``, and the search's tests in tests/test_resolution.py. In the clean-clone run of d665103 the transistors closed at 0.3% with 1 bit error at 0.2%, and the model at 0.2% with 3 at 0.1%
+     - ``resolution`` and ``model`` commands (rows ``resolution``, ``model_resolution``, goal ``model_agreement_pct``), figure ``boundary_fail_pct``, and the search's tests in tests/test_resolution.py. In the clean-clone run of 8989d80 the transistors closed at 0.2% with 15 bit errors at 0.1%, and the model at 0.1% with 22 at 0.0%
    * - C1
      - ff_hot comparators sat up to 3.35 mV off after calibration: data moved the search's common mode, d kicked vbpt, first compares started from reset levels.
      - Misses offset limit
@@ -172,3 +172,8 @@ The plan was reviewed once before design by hand calculation, and a second time 
      - Misses offset limit
      - Parked inputs held at vpark.
      - ``offset_calibrated_ff_hot``
+   * - D1
+     - README and datasheet gave d665103's figures, 0.3% resolution among them, after the calibration change moved the boundary.
+     - Misstates figures
+     - Both tables renewed from 8989d80's CI run, ``offset_calibrated`` rows added.
+     - scripts/datasheet_table.py

@@ -37,39 +37,41 @@ The model command (discrim/model.py) runs the ratio, Schmitt, offset and noise b
 
 ## Results
 
-All figures below come from `make test`, run by `.ci/run` in a clean clone of commit d665103 on 2026-12-24 with an empty HOME. The whole run exited 0, and both `signoff run signoff/quad.toml` and `signoff run signoff/discriminator.toml` ended in `SIGNOFF PASS`. The rows listed in signoff/pending are the project's own open items (crossings run outside CI, the error flag, the drawn comparator's offset, the solver tolerance at ff_hot, the view label of values.csv and the CI's CPU time), which no sign-off row judges. The lock check had no ../shared/lock in the clean clone, so it printed N/A there. `signoff lock` in the project passes. The column "view" says what was simulated. "extracted quad" means the drawn and extracted quad with the other blocks as schematic. "schematic" means hand-written netlists only. signoff writes "schematic" in the netlist column of values.csv for the decoder rows, and the view given here is read from the cell netlists of the run folders by scripts/datasheet_table.py (pending row decoder_view_label). The datasheet's electrical characteristics give the least, typical and greatest figure of every row from the same run.
+All figures below come from `make test`, run by `.ci/run` in a clean clone of commit 8989d80 on 2026-12-26 with an empty HOME (the values.csv of both configurations equal to those of c4204db's run earlier that day). The whole run exited 0, and both `signoff run signoff/quad.toml` and `signoff run signoff/discriminator.toml` ended in `SIGNOFF PASS`. The rows listed in signoff/pending are the project's own open items (crossings run outside CI, the error flag, the drawn comparator's offset, the solver tolerance at ff_hot, the view label of values.csv and the CI's CPU time), which no sign-off row judges. The lock check had no ../shared/lock in the clean clone, so it printed N/A there. `signoff lock` in the project passes. The column "view" says what was simulated. "extracted quad" means the drawn and extracted quad with the other blocks as schematic. "schematic" means hand-written netlists only. signoff writes "schematic" in the netlist column of values.csv for the decoder rows, and the view given here is read from the cell netlists of the run folders by scripts/datasheet_table.py (pending row decoder_view_label). The datasheet's electrical characteristics give the least, typical and greatest figure of every row from the same run.
 
 | row | limit | worst | where | view | status |
 |---|---|---|---|---|---|
 | bit errors, 10 MHz, 4% deviation (decode_typ) | 0 bits | 0 | tt | extracted quad | met |
 | bit errors, 9 and 11 MHz, 4% deviation (decode_4pct) | 0 bits | 0 | tt, ss_cold, ff_hot | extracted quad | met |
-| first valid bit after reset release (first_bit) | 10 us | 3.694 us | ss_cold, 9 MHz | extracted quad | met |
-| smallest error-free deviation (resolution) | 2% | 0.3% | tt | extracted quad | met; 0.2% gave 1 bit error, so 0.3% is the boundary to 0.1% |
-| offset after calibration, worst of 60 samples (offset_trimmed) | 3 mV | 1.14 mV | ff_hot, sample 20 | schematic | met |
-| offset before trim, 60 samples (offset_untrimmed) | printed | 0.07 to 22.3 mV | all corners | schematic | stretch |
-| supply power, 1.8 V, 10 MHz, controller as kit cells (power) | 400 uW | 291.6 uW | tt | extracted quad | met |
-| smallest error-free deviation of the model (model_resolution) | printed | 0.2% | tt | model, parameters from this run's block benches at tt | stretch; 0.1% gave 3 bit errors |
+| first valid bit after reset release (first_bit) | 10 us | 3.695 us | ss_cold, 9 MHz | extracted quad | met |
+| smallest error-free deviation (resolution) | 2% | 0.2% | tt | extracted quad | met; 0.1% gave 15 bit errors, so 0.2% is the boundary to 0.1% |
+| offset after calibration, schematic trim search, worst of 60 samples (offset_trimmed) | 3 mV | 0.89 mV | ff_hot, sample 18 | schematic | met |
+| comparator threshold after the controller's calibration, worst slice of two samples at tt and ss_cold (offset_calibrated) | 3 mV | 2.03 mV | tt, sample 2 (1.07 to 2.03 mV) | extracted quad | met |
+| the same at ff_hot, worst slice of ten samples (offset_calibrated_ff_hot) | 3 mV | 2.82 mV | ff_hot, sample 10 (0.85 to 2.82 mV) | extracted quad | met |
+| offset before trim, 60 samples (offset_untrimmed) | printed | 0.19 to 16.7 mV | all corners | schematic | stretch |
+| supply power, 1.8 V, 10 MHz, controller as kit cells (power) | 400 uW | 304.6 uW | tt | extracted quad | met |
+| smallest error-free deviation of the model (model_resolution) | printed | 0.1% | tt | model, parameters from this run's block benches at tt | stretch; 0.0%, where equal pulses cannot carry both bit values, gave 22 bit errors |
 | model against transistors, \|resolution − model_resolution\| (goal model_agreement_pct) | at most 0.5% | 0.1% | tt | model and extracted quad | met; both figures are boundaries |
 | controller bench around the model (logic_bench) | 0 failed checks | 0 of 33864 | 9 and 11 MHz, no corners | controller RTL and model in Icarus | met |
 | unknown outputs after reset release (logic_reset) | 0 | 0 in 1544 samples | no corners | controller RTL and model in Icarus | met |
 | route, DRC and antenna violations of the routed controller (flow_violations) | 0 | 0 | sky130hd, 80 ns ef period | OpenROAD flow | met |
-| worst setup slack, slow and fast corners, 5% derate (flow_setup_slack) | at least 0 | 7.086 ns | slow corner | routed controller | met |
-| worst hold slack, slow and fast corners, 5% derate (flow_hold_slack) | at least 0 | 0.0646 ns | fast corner | routed controller | met |
-| 1% resolution (resolution_1pct) | 1% | 0.3% | tt | extracted quad | stretch, met |
+| worst setup slack, slow and fast corners, 5% derate (flow_setup_slack) | at least 0 | 7.012 ns | slow corner | routed controller | met |
+| worst hold slack, slow and fast corners, 5% derate (flow_hold_slack) | at least 0 | 0.0611 ns | fast corner | routed controller | met |
+| 1% resolution (resolution_1pct) | 1% | 0.2% | tt | extracted quad | stretch, met |
 | bit errors at 15 MHz (decode_15mhz) | 0 bits | 0 | tt | extracted quad | stretch, met |
-| integrator threshold shift with the preamp and trim DAC as load (charge_ratio) | 0.2% | 0.124% | ss_cold | schematic | met |
-| offset after the trim search, every sample at each corner (trim_residual) | 1.5 mV | 1.14 mV | ff_hot, sample 20 | schematic | met |
+| integrator threshold shift with the preamp and trim DAC as load (charge_ratio) | 0.2% | 0.107% | ss_cold | schematic | met |
+| offset after the trim search, every sample at each corner (trim_residual) | 1.5 mV | 0.89 mV | ff_hot, sample 18 | schematic | met |
 | trim DAC steps that do not fall, every sample at each corner (trim_monotonic) | 0 | 0 | all corners, 60 samples | schematic | met |
-| trim range less 1.2 times the worst untrimmed offset, each corner (goal trim_range_margin_mv) | at least 0 | 3.01 mV | ss_cold (22.14 against 19.13 mV) | schematic | met |
+| trim range less 1.2 times the worst untrimmed offset, each corner (goal trim_range_margin_mv) | at least 0 | 2.60 mV | ss_cold (22.62 against 20.02 mV) | schematic | met |
 | Schmitt pulse-width distortion (schmitt_width_error) | ±0.3% | 0.069% | ff_hot | schematic | met |
 | Schmitt width error under mismatch, mean ± 3 sigma of 20 samples (schmitt_width_mismatch) | ±0.6% | −0.34 to 0.46% | tt | schematic | met |
 | bit errors, four mismatch samples of the whole decoder (decode_mismatch) | 0 bits | 0 | tt, 10 MHz | extracted quad | met |
 | bit errors with the controller 10 ns late (decode_control_delay) | 0 bits | 0 | tt | extracted quad | met |
-| highest capacitor voltage from reset release (capacitor_headroom) | 600 mV | 549.2 mV | ff_hot, 9 MHz | extracted quad | met |
+| highest capacitor voltage from reset release (capacitor_headroom) | 600 mV | 546.8 mV | ff_hot, 9 MHz | extracted quad | met |
 | bit errors of the kit-cell controller run (power_run_decode) | 0 bits | 0 | tt | extracted quad | met |
 | quad alone, bit errors at 4% either way (quad_decode_4pct) | 0 bits | 0 | tt, ss_cold, ff_hot at 9 and 11 MHz | extracted quad | met |
-| quad alone, 50% boundary shift of slice 0, magnitude (quad_boundary_shift) | 0.2% | 0.108% | tt, 9 MHz (0.012 to 0.108% over the six points) | extracted quad | met |
-| trim DAC current within 1% of its operating point after a supply ramp from 0 V (dac_settling) | printed | 10.22 us | ss_cold (9.71 to 10.22 us) | schematic | stretch; from the clean-clone run of 155b28c on 2026-12-26, which ended in `SIGNOFF PASS` on both configurations |
+| quad alone, 50% boundary shift of slice 0, magnitude (quad_boundary_shift) | 0.2% | 0.163% | ff_hot, 11 MHz (0.058 to 0.163% over the six points) | extracted quad | met |
+| trim DAC current within 1% of its operating point after a supply ramp from 0 V (dac_settling) | printed | 10.22 us | ss_cold (9.72 to 10.22 us) | schematic | stretch |
 
 Every decode run and the power run printed err_bits = 0. That figure says little yet, because the decoder ties the controller's flag inputs in range until the quad has its flag latches.
 
@@ -77,7 +79,7 @@ All four planted faults were caught in that run, each a patch under tests/faults
 
 | fault | slip | caught by | figure under the fault |
 |---|---|---|---|
-| capsw_c2_two_units | C2 built from two units | charge_ratio | 24.44 to 24.61% at the three corners (limit 0.2%) |
+| capsw_c2_two_units | C2 built from two units | charge_ratio | 24.44 to 24.60% at the three corners (limit 0.2%) |
 | schmitt_tail_neutralisation_left_out | schmitt_edge's tail neutralisation left out | schmitt_width_error | −0.797% at ss_cold, two of three corners outside ±0.3% |
 | controller_clean_on_leaving_p | each slice marked clean as it leaves P instead of as it enters it, so valid rises a period early | logic_bench | 72 failed checks |
 | quad_c1_unit_open | one C1 unit of each slice left on a net of its own in layout/quad.py | quad_decode_4pct | 4 bit errors out of 8 decisions at each of the six corner and frequency points |
@@ -86,18 +88,19 @@ The model bench was also run once under the capsw fault, outside CI: the note "M
 
 The resolution search (discrim/resolution.py) brackets the boundary to 0.1%. Its first round runs 0.1, 0.2, 0.3 and 2.0% as four decode runs at once. The figure min_deviation_pct is the smallest clean point with every point above it clean, and boundary_fail_pct is the point with errors 0.1% below it. When 0.1% is clean, one run at 0.0% closes the bracket, because pulses of equal width cannot carry a pattern of both bit values, and a clean run there is refused. When 0.3% has errors, up to four points on the 0.1% grid inside the bracket are run at once, and then again inside the narrower bracket, so any boundary up to 2.0% is found in at most three rounds. When 2.0% has errors, the round of 3.0, 3.5, 4.0 and 4.5% comes next, followed by the same rounds inside the bracket. A bracket still wider than 0.1% after four rounds gives no figure, and the command fails. The model command uses the same search.
 
-In the run of d665103 both searches closed their bracket in the first round, the transistors at 0.3% with errors at 0.2%, and the model at 0.2% with errors at 0.1%, so the agreement figure compares two boundaries.
+In the run of 8989d80 the transistors closed their bracket in the first round, at 0.2% with errors at 0.1%. The model was clean at 0.1% in the first round, and the one run at 0.0% that followed had errors, so it closed at 0.1%. The agreement figure therefore compares two boundaries.
 
 | deviation | bit errors of 35, extracted quad | bit errors of 35, model |
 |---|---|---|
-| 0.1% | 11 | 3 |
-| 0.2% | 1 | 0 |
+| 0.0% | not run | 22 |
+| 0.1% | 15 | 0 |
+| 0.2% | 0 | 0 |
 | 0.3% | 0 | 0 |
 | 2.0% | 0 | 0 |
 
-Every error on the transistors is a 0 read as 1. At 0.2% it is the 26th of the 35 checked bits. The same search on commit 2211c10, whose decode deck still limited the step at 0.5 ns, was clean at 0.2% and had 15 errors at 0.1% (`signoff sim signoff/discriminator.toml resolution --corner tt`). The point at 0.2% was run again on the same netlists at a 0.5 ns step limit (`signoff sim signoff/discriminator.toml decode --corner tt --samples 0 --at freq=10e6 --at alpha=0.2 --at step=5e-10`). It decoded every bit, and the same point with the controller 10 ns late had 3 errors. The boundary's last 0.1% therefore moves with the step and with the controller's delay, and 0.2% is clean only under some of them. The model's error-rate sweep (below) has errors at 0.2% at tt over 50,003 random bits, so the model too needs 0.3% for a long random stream. The resolution command's four runs took 997 s at once, and the model command 66 s.
+Every error on the transistors is a 0 read as 1: at 0.1%, 15 of the 23 zeros among the 35 checked bits (read from that run's waveforms with discrim/decode.py). The runs are noiseless and decode one fixed pattern, so the boundary's last 0.1% can move with the simulator's step limit and the controller's delay. The note "Decode time step at the resolution boundary" records such a case on the circuit of d665103, and it was not run again on this circuit. The model's error-rate sweep (below) was made on commit 53947f7 with that commit's parameters and has errors at 0.2% at tt over 50,003 random bits, so a boundary found on the 35-bit pattern is no bound for a long random stream. The resolution command's four runs took 1166 s at once, and the model command about 76 s.
 
-The analog share of the supply power in the decode runs (`analog_power_uw`) is 261.2 uW at tt and 10 MHz (259.9 to 263.1 uW over the four mismatch samples), 256.5 and 266.0 uW at tt and 9 and 11 MHz, 203.0 to 210.5 uW at ss_cold and 327.3 to 339.1 uW at ff_hot.
+The analog share of the supply power in the decode runs (`analog_power_uw`) is 273.2 uW at tt and 10 MHz (270.6 to 276.5 uW over the four mismatch samples), 268.3 and 278.2 uW at tt and 9 and 11 MHz, 212.8 to 220.7 uW at ss_cold and 341.0 to 353.4 uW at ff_hot.
 
 Outside CI, the crossings of the corners are in the note "Crossings outside CI". Two cases there are open and listed in signoff/pending: the Schmitt width error at ff, 1.62 V and 85 C (0.547%), and the trim range and residual at ff, 1.98 V and 85 C with res and cap high. Both were run on the schematic, before the quad was drawn.
 
@@ -131,10 +134,11 @@ The CPU time of a whole CI run is summed over every process that `.ci/run` waite
 | 155b28c | 1176 s (0.987 of 2dbfc29's) | 330 min (19,802 s) in the run of dbb1bd8, 462 min (27,741 s) in its own | 46.1 and 62.7 min |
 | 072a8a2 | 1627 s, side by side with c4204db | 516 min (30,943 s) | 68.8 min |
 | c4204db | 1634 s (1.004 of 072a8a2's) | 421 min (25,254 s) | 66.2 min |
+| 8989d80 | not run side by side | 460 min (27,588 s) | 64.5 min |
 
 bc23e17 and d665103 were run in clean clones on 2026-12-24, one after the other, with no other simulation on the machine. dbb1bd8 and 155b28c were run the same way on 2026-12-26, an hour apart, with the side-by-side decode points between them, and all four runs ended in `SIGNOFF PASS` on both configurations. dbb1bd8 differs from 155b28c only in that signoff left the startup bench out, as no row used it yet, and every other figure of the two runs is equal. The same work took 1.4 times the CPU in the later run, so the machine's speed moved within the hour as much as it does between days.
 
-072a8a2 and c4204db were run the same way on 2026-12-26, both ending in `SIGNOFF PASS` on both configurations, and their decode points were run side by side in fresh clones during c4204db's run. Against 072a8a2, the previous landing, the decode point costs the same. The calibration bench now makes fourteen runs of 60 periods in place of six of 56, since the row offset_calibrated_ff_hot holds ten mismatch samples at ff_hot (131 wall-minutes against 84 in the run of 155b28c), and the resolution search closes in its first round of four runs in place of ten, since the boundary at tt is back at 0.2% (106 wall-minutes against 180). Against d665103 the CI's CPU time is still higher. The 13 decode runs of c4204db's run summed to 250 wall-minutes against 170 in d665103's, so the machine ran about 1.47 times slower, and its 421 CPU-minutes come to about 286 at d665103's speed, against 254. That estimate scales every bench by the decode runs' ratio. The pending row ci_cpu holds this open.
+072a8a2 and c4204db were run the same way on 2026-12-26, both ending in `SIGNOFF PASS` on both configurations, and their decode points were run side by side in fresh clones during c4204db's run. Against 072a8a2, the previous landing, the decode point costs the same. The calibration bench now makes fourteen runs of 60 periods in place of six of 56, since the row offset_calibrated_ff_hot holds ten mismatch samples at ff_hot (131 wall-minutes against 84 in the run of 155b28c), and the resolution search closes in its first round of four runs in place of ten, since the boundary at tt is back at 0.2% (106 wall-minutes against 180). Against d665103 the CI's CPU time is still higher. The 13 decode runs of c4204db's run summed to 250 wall-minutes against 170 in d665103's, so the machine ran about 1.47 times slower, and its 421 CPU-minutes come to about 286 at d665103's speed, against 254. That estimate scales every bench by the decode runs' ratio. The pending row ci_cpu holds this open. 8989d80 differs from c4204db in documents and a comment alone. Its run, right after c4204db's and the source of the results above, gave the same values.csv for both configurations and took 460 CPU-minutes.
 
 ## Error rate of the model
 

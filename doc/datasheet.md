@@ -39,42 +39,45 @@ The characterisation corners are tt (1.8 V, 27 C), ss_cold (ss transistors, 1.62
 
 ## Electrical characteristics
 
-Every row of the sign-off configurations, from `make test` run by `.ci/run` in a clean clone of commit d665103 on 2026-12-24 (`signoff run signoff/discriminator.toml` and `signoff run signoff/quad.toml`, both SIGNOFF PASS). The table was written by scripts/datasheet_table.py from that run's build/signoff/*/spec/values.csv. min and max are over every corner, frequency and mismatch sample that the row runs, and typ is the figure at tt (a range where tt has several points or samples). "extracted quad" means the drawn and extracted quad with schmitt_edge, bias, the trim DACs and the controller as schematic; "schematic" means hand-written netlists only. The offset figures are magnitudes. The Schmitt figures are signed: positive where the window from er to ef is longer than the input pulse. Rows marked stretch are printed, or held to a target beyond the specification's, and do not decide the verdict.
+Every row of the sign-off configurations, from `make test` run by `.ci/run` in a clean clone of commit 8989d80 on 2026-12-26 (`signoff run signoff/discriminator.toml` and `signoff run signoff/quad.toml`, both SIGNOFF PASS). The table was written by scripts/datasheet_table.py from that run's build/signoff/*/spec/values.csv. min and max are over every corner, frequency and mismatch sample that the row runs, and typ is the figure at tt (a range where tt has several points or samples). "extracted quad" means the drawn and extracted quad with schmitt_edge, bias, the trim DACs and the controller as schematic; "schematic" means hand-written netlists only. The offset figures are magnitudes. The Schmitt figures are signed: positive where the window from er to ef is longer than the input pulse. Rows marked stretch are printed, or held to a target beyond the specification's, and do not decide the verdict.
 
 | parameter | row | limit | min | typ (tt) | max | unit | corners | view |
 |---|---|---|---|---|---|---|---|---|
 | 32-bit pattern at 10 MHz and 4% deviation, bit errors at typical | `decode_typ` | at most 0 | 0 | 0 | 0 | bits | tt | extracted quad |
 | 32-bit pattern at 4% deviation, 9 and 11 MHz, bit errors | `decode_4pct` | at most 0 | 0 | 0 | 0 | bits | tt, ss_cold, ff_hot | extracted quad |
-| first valid bit after reset release | `first_bit` | at most 10 | 3.021 | 3.022 to 3.693 | 3.694 | us | tt, ss_cold, ff_hot | extracted quad |
-| smallest error-free deviation at 10 MHz, percent of the period | `resolution` | at most 2 | 0.3 | 0.3 | 0.3 | % | tt | extracted quad |
-| comparator offset after calibration, worst sample | `offset_trimmed` | at most 3 | 0.01562 | 0.01562 to 0.9219 | 1.141 | mV | tt, ss_cold, ff_hot | schematic |
-| comparator offset before trim, printed beside the trimmed offset (stretch) | `offset_untrimmed` | printed | 0.06874 | 0.1698 to 15.12 | 22.29 | mV | tt, ss_cold, ff_hot | schematic |
-| supply power at 1.8 V and 10 MHz | `power` | at most 400 | 291.6 | 291.6 | 291.6 | uW | tt | extracted quad |
-| smallest error-free deviation of the model, for the agreement goal (stretch) | `model_resolution` | printed | 0.2 | 0.2 | 0.2 | % | tt | model, parameters from schematic benches |
+| first valid bit after reset release | `first_bit` | at most 10 | 3.021 | 3.022 to 3.693 | 3.695 | us | tt, ss_cold, ff_hot | extracted quad |
+| smallest error-free deviation at 10 MHz, percent of the period | `resolution` | at most 2 | 0.2 | 0.2 | 0.2 | % | tt | extracted quad |
+| comparator offset after calibration, worst sample | `offset_trimmed` | at most 3 | 0.01562 | 0.01562 to 0.8594 | 0.8906 | mV | tt, ss_cold, ff_hot | schematic |
+| comparator offset before trim, printed beside the trimmed offset (stretch) | `offset_untrimmed` | printed | 0.191 | 0.532 to 15.74 | 16.68 | mV | tt, ss_cold, ff_hot | schematic |
+| supply power at 1.8 V and 10 MHz | `power` | at most 400 | 304.6 | 304.6 | 304.6 | uW | tt | extracted quad |
+| smallest error-free deviation of the model, for the agreement goal (stretch) | `model_resolution` | printed | 0.1 | 0.1 | 0.1 | % | tt | model, parameters from schematic benches |
 | self-checking controller bench around the model | `logic_bench` | at most 0 | 0 |  | 0 | checks | none (Icarus) | controller RTL and model in Icarus |
 | controller outputs unknown after reset in Icarus | `logic_reset` | at most 0 | 0 |  | 0 | outputs | none (Icarus) | controller RTL and model in Icarus |
 | routing, DRC and antenna violations of the routed controller | `flow_violations` | at most 0 | 0 |  | 0 | violations | the flow's slow and fast Liberty corners | routed controller, static timing |
-| worst setup slack at the slow and fast corners with 5% derate | `flow_setup_slack` | at least 0 | 7.086 |  | 7.086 | ns | the flow's slow and fast Liberty corners | routed controller, static timing |
-| worst hold slack at the slow and fast corners with 5% derate | `flow_hold_slack` | at least 0 | 0.0646 |  | 0.0646 | ns | the flow's slow and fast Liberty corners | routed controller, static timing |
-| stretch: 1% resolution at typical | `resolution_1pct` | at most 1 | 0.3 | 0.3 | 0.3 | % | tt | extracted quad |
+| worst setup slack at the slow and fast corners with 5% derate | `flow_setup_slack` | at least 0 | 7.012 |  | 7.012 | ns | the flow's slow and fast Liberty corners | routed controller, static timing |
+| worst hold slack at the slow and fast corners with 5% derate | `flow_hold_slack` | at least 0 | 0.0611 |  | 0.0611 | ns | the flow's slow and fast Liberty corners | routed controller, static timing |
+| stretch: 1% resolution at typical | `resolution_1pct` | at most 1 | 0.2 | 0.2 | 0.2 | % | tt | extracted quad |
 | stretch: 32-bit pattern at 15 MHz and 4% deviation at typical | `decode_15mhz` | at most 0 | 0 | 0 | 0 | bits | tt | extracted quad |
-| threshold shift of one slice's integrators, loaded by its preamp, at 50% duty, as a share of the period | `charge_ratio` | at most 0.2 | 0.07113 | 0.09193 | 0.1237 | % | tt, ss_cold, ff_hot | schematic |
-| comparator offset after the trim search, every one of 20 fixed-seed samples at each corner, half the offset limit | `trim_residual` | at most 1.5 | 0.01562 | 0.01562 to 0.9219 | 1.141 | mV | tt, ss_cold, ff_hot | schematic |
+| threshold shift of one slice's integrators, loaded by its preamp, at 50% duty, as a share of the period | `charge_ratio` | at most 0.2 | 0.08989 | 0.08989 | 0.1074 | % | tt, ss_cold, ff_hot | schematic |
+| full-scale trim DAC current within 1% of its operating point, from the supply in range after a 50 ns ramp from 0 V (stretch) | `dac_settling` | printed | 9.715 | 9.87 | 10.22 | us | tt, ss_cold, ff_hot | schematic |
+| comparator threshold in operation after the controller's calibration, in the whole decoder with the extracted quad: each slice's threshold at its preamp inputs, bisected on windows from 47.95% to 51.05% of the period, worst of four slices in each of two fixed-seed samples | `offset_calibrated` | at most 3 | 1.066 | 1.066 to 2.028 | 2.028 | mV | tt, ss_cold | extracted quad |
+| as offset_calibrated, at ff_hot, worst of four slices in each of ten fixed-seed samples | `offset_calibrated_ff_hot` | at most 3 | 0.852 |  | 2.82 | mV | ff_hot | extracted quad |
+| comparator offset after the trim search, every one of 20 fixed-seed samples at each corner, half the offset limit | `trim_residual` | at most 1.5 | 0.01562 | 0.01562 to 0.8594 | 0.8906 | mV | tt, ss_cold, ff_hot | schematic |
 | code steps of the trim DAC whose threshold does not fall, over all 63 steps of every sample at each corner | `trim_monotonic` | at most 0 | 0 | 0 | 0 | steps | tt, ss_cold, ff_hot | schematic |
-| trim range at tt, the smaller of its two signs, smallest of 20 fixed-seed samples (stretch) | `trim_range_tt` | at least 0 | 24.94 | 24.94 to 30.66 | 30.66 | mV | tt | schematic |
-| untrimmed offset at tt, largest of 20 fixed-seed samples; the 30 mV bar only makes the row print its largest sample (stretch) | `offset_untrimmed_tt` | at most 30 | 0.1698 | 0.1698 to 15.12 | 15.12 | mV | tt | schematic |
-| trim range at ss_cold, the smaller of its two signs, smallest of 20 fixed-seed samples (stretch) | `trim_range_ss_cold` | at least 0 | 22.14 |  | 27.51 | mV | ss_cold | schematic |
-| untrimmed offset at ss_cold, largest of 20 fixed-seed samples; the 30 mV bar only makes the row print its largest sample (stretch) | `offset_untrimmed_ss_cold` | at most 30 | 0.06874 |  | 15.94 | mV | ss_cold | schematic |
-| trim range at ff_hot, the smaller of its two signs, smallest of 20 fixed-seed samples (stretch) | `trim_range_ff_hot` | at least 0 | 30.29 |  | 36.67 | mV | ff_hot | schematic |
-| untrimmed offset at ff_hot, largest of 20 fixed-seed samples; the 30 mV bar only makes the row print its largest sample (stretch) | `offset_untrimmed_ff_hot` | at most 30 | 0.5496 |  | 22.29 | mV | ff_hot | schematic |
+| trim range at tt, the smaller of its two signs, smallest of 20 fixed-seed samples (stretch) | `trim_range_tt` | at least 0 | 25.44 | 25.44 to 30.49 | 30.49 | mV | tt | schematic |
+| untrimmed offset at tt, largest of 20 fixed-seed samples; the 30 mV bar only makes the row print its largest sample (stretch) | `offset_untrimmed_tt` | at most 30 | 0.532 | 0.532 to 15.74 | 15.74 | mV | tt | schematic |
+| trim range at ss_cold, the smaller of its two signs, smallest of 20 fixed-seed samples (stretch) | `trim_range_ss_cold` | at least 0 | 22.62 |  | 27.35 | mV | ss_cold | schematic |
+| untrimmed offset at ss_cold, largest of 20 fixed-seed samples; the 30 mV bar only makes the row print its largest sample (stretch) | `offset_untrimmed_ss_cold` | at most 30 | 0.394 |  | 16.68 | mV | ss_cold | schematic |
+| trim range at ff_hot, the smaller of its two signs, smallest of 20 fixed-seed samples (stretch) | `trim_range_ff_hot` | at least 0 | 31 |  | 36.43 | mV | ff_hot | schematic |
+| untrimmed offset at ff_hot, largest of 20 fixed-seed samples; the 30 mV bar only makes the row print its largest sample (stretch) | `offset_untrimmed_ff_hot` | at most 30 | 0.191 |  | 15.42 | mV | ff_hot | schematic |
 | pulse-width distortion of schmitt_edge at a 0.7 vdd input, share of the period | `schmitt_width_error` | -0.3 to 0.3 | -0.0488 | 0.066 | 0.0686 | % | tt, ss_cold, ff_hot | schematic |
 | pulse-width distortion of schmitt_edge under mismatch, mean and 3 sigma of 20 fixed-seed samples | `schmitt_width_mismatch` | -0.6 to 0.6 | -0.3393 | -0.3393 to 0.4564 | 0.4564 | % | tt | schematic |
 | 32-bit pattern at 10 MHz and 4% deviation, every one of four fixed-seed mismatch samples of the whole decoder | `decode_mismatch` | at most 0 | 0 | 0 | 0 | bits | tt | extracted quad |
 | 32-bit pattern at 10 MHz and 4% deviation with the controller's outputs 10 ns late | `decode_control_delay` | at most 0 | 0 | 0 | 0 | bits | tt | extracted quad |
-| highest integrating capacitor voltage from reset release on, which keeps the cascodes in saturation | `capacitor_headroom` | at most 600 | 346.7 | 394.7 to 482.4 | 549.2 | mV | tt, ss_cold, ff_hot | extracted quad |
+| highest integrating capacitor voltage from reset release on, which keeps the cascodes in saturation | `capacitor_headroom` | at most 600 | 348.4 | 395.4 to 481.6 | 546.8 | mV | tt, ss_cold, ff_hot | extracted quad |
 | bit errors of the power run, where the controller is kit cells at transistor level | `power_run_decode` | at most 0 | 0 | 0 | 0 | bits | tt | extracted quad |
 | the drawn quad alone, roles and edge pulses from the bench, decisions on windows of 4% deviation either way at 9 and 11 MHz | `quad_decode_4pct` | at most 0 | 0 | 0 | 0 | bits | tt, ss_cold, ff_hot | extracted quad |
-| shift of one slice's 50% boundary in the quad, from C1 and C2 after a 50% window whose duty is taken from er and ef, as a share of the period | `quad_boundary_shift` | at most 0.2 | 0.0121 | 0.0357 to 0.1084 | 0.1084 | % | tt, ss_cold, ff_hot | extracted quad |
+| shift of one slice's 50% boundary in the quad, from C1 and C2 after a 50% window whose duty is taken from er and ef, as a share of the period | `quad_boundary_shift` | at most 0.2 | 0.0576 | 0.0901 to 0.1121 | 0.1631 | % | tt, ss_cold, ff_hot | extracted quad |
 
 ## Timing
 
@@ -87,21 +90,21 @@ Every row of the sign-off configurations, from `make test` run by `.ci/run` in a
 | data stable before strobe rises | 30 | | | ns | the controller changes data at ef, and strobe rises with the next rising edge |
 | controller output delay tolerated | | | 10 | ns | decode_control_delay |
 
-Each trim DAC biases its units from a local diode fed with about 0.14 uA (seven units of its 1.25 uA full scale at tt), which charges the gates of all 70 units after the supply comes up. With vdd and ibias ramped together from 0 V in 50 ns, the full-scale DAC current stays within 1% of its operating point from 9.85 us (tt), 10.22 us (ss_cold) and 9.71 us (ff_hot) after the supply is in range. These figures are the row `dac_settling` (startup bench, bias and the four trim DACs as schematic) in the clean-clone CI run of commit 155b28c on 2026-12-26.
+Each trim DAC biases its units from a local diode fed with about 0.14 uA (seven units of its 1.25 uA full scale at tt), which charges the gates of all 70 units after the supply comes up. With vdd and ibias ramped together from 0 V in 50 ns, the full-scale DAC current stays within 1% of its operating point from 9.87 us (tt), 10.22 us (ss_cold) and 9.72 us (ff_hot) after the supply is in range. These figures are the row `dac_settling` (startup bench, bias and the four trim DACs as schematic) in the clean-clone CI run of commit 8989d80 above.
 
 Only reset sets up the controller's role rotation, and some upset states never return to it (with every role register at 0, no slice enters P again). A supply drop therefore needs a new reset.
 
 ## Power
 
-Supply power at 1.8 V, tt and 10 MHz, with the controller simulated as kit cells at transistor level, is 291.6 uW against the 400 uW limit (power, extracted quad, the run of commit d665103 above). The analog share printed by the decode runs of the same run (analog_power_uw, everything but the controller) is:
+Supply power at 1.8 V, tt and 10 MHz, with the controller simulated as kit cells at transistor level, is 304.6 uW against the 400 uW limit (power, extracted quad, the run of commit 8989d80 above). The analog share printed by the decode runs of the same run (analog_power_uw, everything but the controller) is:
 
 | corner | 9 MHz | 10 MHz | 11 MHz | unit |
 |---|---|---|---|---|
-| tt | 256.5 | 261.2 (259.9 to 263.1 over four mismatch samples) | 266.0 | uW |
-| ss_cold | 203.0 | | 210.5 | uW |
-| ff_hot | 327.3 | | 339.1 | uW |
+| tt | 268.3 | 273.2 (270.6 to 276.5 over four mismatch samples) | 278.2 | uW |
+| ss_cold | 212.8 | | 220.7 | uW |
+| ff_hot | 341.0 | | 353.4 | uW |
 
-From 9 to 11 MHz the analog share at tt rises by 9.4 uW, about 4.7 uW a MHz, so a straight line through those two points leaves about 214 uW of the 261 uW at 10 MHz that does not scale with the input frequency: the branches, preamplifiers, trim DACs, bias and schmitt_edge are biased by design, and the latches, switches and edge logic draw their current with the input's edges. At 15 MHz (the stretch decode) the analog share is 284.7 uW, close to the 284.5 uW that the same line gives there.
+From 9 to 11 MHz the analog share at tt rises by 9.9 uW, about 5.0 uW a MHz, so a straight line through those two points leaves about 224 uW of the 273 uW at 10 MHz that does not scale with the input frequency: the branches, preamplifiers, trim DACs, bias (with the 5 uA diode of vpark) and schmitt_edge are biased by design, and the latches, switches and edge logic draw their current with the input's edges. At 15 MHz (the stretch decode) the analog share is 298.0 uW, the figure that the same line gives there to within 0.1 uW.
 
 ## Layout
 
@@ -125,7 +128,7 @@ Bit error rate of the model against the deviation of the pulse width from 50% of
 
 ## Known limits
 
-- The smallest error-free deviation at tt is 0.3%, with one bit error at 0.2%, and the model's is 0.2%, with errors at 0.1%. The boundary's last 0.1% moves with the simulator's step limit and the controller's delay: at a 0.5 ns limit the transistors were clean at 0.2%, and had 3 errors there with the controller 10 ns late.
+- The smallest error-free deviation at tt is 0.2%, with 15 bit errors of 35 at 0.1%, every one a 0 read as 1, and the model's is 0.1%. Both come from one noiseless run a point of one fixed 35-bit pattern, so the last 0.1% can move with the simulator's step limit and the controller's delay, and the model's error-rate sweep above (commit 53947f7) had errors at 0.2% at tt in a long random stream.
 - The comparator noise in the model is an estimate from a .noise analysis of the preamplifier, referred to its input over 1 kHz to 10 GHz. The StrongARM's own noise is not included, and the transient benches are noiseless.
 - Outside the three characterisation corners, the Schmitt width error reaches 0.547% of the period at ff, 1.62 V, 85 C (limit 0.3%), and at ff, 1.98 V, 85 C with resistors and capacitors high two of 20 mismatch samples end 1.86 and 2.05 mV from threshold after trim against the 1.5 mV design target. Both cases were run on the schematic.
 - At ff_hot the calibration codes reached in the decode run change with the simulator's truncation tolerance, so those codes are not shown to be converged.
